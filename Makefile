@@ -3,10 +3,13 @@
 SIGNOFF_CONFIG := signoff/taufbsd.toml
 IVERILOG := iverilog -g2012
 PYTHON := python3
+# Python with the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 RECORDS := bench/records.toml
+CROSSED := bench/crossed.toml
 
-.PHONY: all rtl test signoff typical rcmeter cal-short trim-modes switch-ron quant cosim-demo clean
+.PHONY: all rtl test signoff typical rcmeter cal-short trim-modes switch-ron quant cosim-demo crossed bias input-hd3 layout layout-png extract clean
 
 all: rtl
 
@@ -25,33 +28,58 @@ build/rtl/taufbsd_cal_short.vvp: rtl/taufbsd_cal.sv
 test: rtl
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
+signoff: rtl extract
 	signoff run $(SIGNOFF_CONFIG)
 
 # typical-corner modulator benches
-typical: rtl
-	signoff sim $(SIGNOFF_CONFIG) dc --corner tt
-	signoff sim $(SIGNOFF_CONFIG) power --corner tt
+typical: rtl extract
+	signoff sim $(SIGNOFF_CONFIG) modulator --corner tt
 
 # recorded runs, too long for CI
-cal-short: rtl
+cal-short: rtl extract
 	signoff sim $(RECORDS) cal_short --corner tt
 
-rcmeter:
+rcmeter: extract
 	signoff sim $(RECORDS) rcmeter --corner tt,ss_cold,ss_hot,ff_cold
 
-trim-modes:
+trim-modes: extract
 	signoff sim $(RECORDS) trim_modes --corner tt,ss_cold,ss_hot,ff_cold
 
-# ss devices with bcs passives; the deck sets the passives, so tt and ff_cold are for comparison
-switch-ron:
-	signoff sim $(RECORDS) switch_ron --corner ss_cold,tt,ff_cold
+# ss devices with bcs passives, the worst case, beside tt
+switch-ron: extract
+	signoff sim $(CROSSED) switch_ron --corner ss_cold_bcs
+	signoff sim $(RECORDS) switch_ron --corner tt
 
-quant:
+bias:
+	signoff sim $(RECORDS) bias --corner tt,ss_cold,ss_hot,ff_cold
+
+input-hd3: extract
+	signoff sim $(RECORDS) input_hd3 --corner tt,ss_cold,ss_hot,ff_cold
+
+# each block's shortest bench at the crossings that the locked corners miss
+crossed: rtl extract
+	status=0; for bench in loop1 loop2 offset trim quant rcmeter switch_ron input_hd3; do \
+	  signoff sim $(CROSSED) $$bench --corner ss_cold_bcs,ff_hot_low,ff_cold_wcs || status=1; \
+	done; exit $$status
+
+quant: extract
 	signoff sim $(RECORDS) quant --corner tt,ss_cold,ss_hot,ff_cold
 
-cosim-demo: rtl
+cosim-demo: rtl extract
 	signoff sim $(RECORDS) cosim_demo --corner tt
+
+# drawn first integrator, from the schematics
+layout:
+	$(PYTHON_EXE) layout/integ1.py build/gds/integ1.gds
+
+# picture of the layout for the README, committed as doc/integ1_layout.png
+layout-png: layout
+	klayout -zz -r layout/render.py
+
+# Magic's netlist of the drawn integ1, then its parallel fingers merged
+extract: layout
+	signoff extract signoff/integ1.toml integ1 -D merged=""
+	$(PYTHON) layout/merge_devices.py build/extracted/integ1.spice build/extracted/integ1_merged.spice
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 * integ1: first active-RC integrator with calibration short, C1 bank and trim DAC
 
 .subckt integ1 inp inn d1p d1n x1p x1n x1fp x1fn cms1 cmf1 calsh intrst rc0 rc1 rc2
-+ t0 t1 t2 t3 t4 t5 vcm ib1 ibt vdd vss
++ t0 t1 t2 t3 t4 t5 vcm ib1 ibt vdd vss x2p x2n
 
 * control buffers
 xmcalbn calshb calsh vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -48,6 +48,18 @@ xrinn sn vgn vss rppd w=1u l=36.6u b=0
 xrdacp d1p vgn vss rppd w=1u l=38.26u b=0
 xrdacn d1n vgp vss rppd w=1u l=38.26u b=0
 
+* Rg, 546 kohm a side from the second integrator, crossed like the DAC so the
+* feedback is negative. It sets g = (w0 T)^2 = 0.0032 with C1 and R21 C2, which
+* puts the NTF zeros at +/-1.155 MHz. Four equal units of 136.5 kohm.
+xrgp1 x2p rgp1 vss rppd w=0.5u l=268.6u b=0
+xrgp2 rgp1 rgp2 vss rppd w=0.5u l=268.6u b=0
+xrgp3 rgp2 rgp3 vss rppd w=0.5u l=268.6u b=0
+xrgp4 rgp3 vgn vss rppd w=0.5u l=268.6u b=0
+xrgn1 x2n rgn1 vss rppd w=0.5u l=268.6u b=0
+xrgn2 rgn1 rgn2 vss rppd w=0.5u l=268.6u b=0
+xrgn3 rgn2 rgn3 vss rppd w=0.5u l=268.6u b=0
+xrgn4 rgn3 vgp vss rppd w=0.5u l=268.6u b=0
+
 * C1 banks, vgp to x1fn and vgn to x1fp
 xc1fp vgp x1fn cap_cmim w=32.33u l=32.33u
 xc1b0p bk0p x1fn cap_cmim w=9.105u l=9.105u
@@ -77,19 +89,4 @@ xtrim t0 t1 t2 t3 t4 t5 vgp vgn ibt vdd vss trimdac
 * amplifier
 xota vgp vgn x1p x1n cms1 cmf1 vcm ib1 vdd vss ota1
 
-* estimated wire loads
-cwvgp vgp vss 20f
-cwvgn vgn vss 20f
-cwx1fp x1fp vss 20f
-cwx1fn x1fn vss 20f
-cwx1p x1p vss 10f
-cwx1n x1n vss 10f
-cwsp sp vss 10f
-cwsn sn vss 10f
-cwbk0p bk0p vss 3f
-cwbk1p bk1p vss 3f
-cwbk2p bk2p vss 3f
-cwbk0n bk0n vss 3f
-cwbk1n bk1n vss 3f
-cwbk2n bk2n vss 3f
 .ends integ1

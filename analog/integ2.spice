@@ -23,13 +23,16 @@ xmrc2bp rc2b rc2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmrc2dn rc2d rc2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmrc2dp rc2d rc2b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* R21 to its own side, Rdac2 crossed so the DAC subtracts
-xr21p x1p vgp vss rppd w=1u l=120.4u b=0
-xr21n x1n vgn vss rppd w=1u l=120.4u b=0
-xrdacp d2p vgn vss rppd w=1u l=190u b=0
-xrdacn d2n vgp vss rppd w=1u l=190u b=0
+* R21 to its own side, Rdac2 crossed so the DAC subtracts. With C2 = 0.5 pF
+* at code 3, R21 = 35.7 kohm and Rdac2 = 38.6 kohm give k1 = 0.175 and
+* k2 = 0.405, scaled for 0.25 V a side on x2 at -6 dBFS. Rdac2 includes the
+* 0.33 kohm of its DAC switches.
+xr21p x1p vgp vss rppd w=1u l=138.6u b=0
+xr21n x1n vgn vss rppd w=1u l=138.6u b=0
+xrdacp d2p vgn vss rppd w=1u l=148.5u b=0
+xrdacn d2n vgp vss rppd w=1u l=148.5u b=0
 
-* C2 banks, vgp to x2fn and vgn to x2fp
+* C2 banks, vgp to x2fn and vgn to x2fp, 0.50 pF at code 3
 xc2fp vgp x2fn cap_cmim w=16.3u l=16.3u
 xc2b0p bk0p x2fn cap_cmim w=4.6u l=4.6u
 xc2b1p bk1p x2fn cap_cmim w=6.5u l=6.5u
@@ -45,18 +48,19 @@ xmbk0n bk0n rc0d vgn vss sg13_lv_nmos w=6u l=0.5u ng=1
 xmbk1n bk1n rc1d vgn vss sg13_lv_nmos w=12u l=0.5u ng=2
 xmbk2n bk2n rc2d vgn vss sg13_lv_nmos w=24u l=0.5u ng=4
 
-* Cd banks, crossed like Rdac2: a rise of dcp - dcn steps x2 down
-xcdfp dcp vgn cap_cmim w=7.3u l=7.3u
-xcdb0p dcp cd0p cap_cmim w=2.03u l=2.03u
-xcdb1p dcp cd1p cap_cmim w=2.87u l=2.87u
-xcdb2p dcp cd2p cap_cmim w=4.1u l=4.1u
+* Cd banks, crossed like Rdac2: a rise of dcp - dcn steps x2 down.
+* Cd = 0.181 C2 at every code (k0 = 0.181), the same 0.80 + 0.064 m law.
+xcdfp dcp vgn cap_cmim w=6.918u l=6.918u
+xcdb0p dcp cd0p cap_cmim w=1.919u l=1.919u
+xcdb1p dcp cd1p cap_cmim w=2.735u l=2.735u
+xcdb2p dcp cd2p cap_cmim w=3.891u l=3.891u
 xmcd0p cd0p rc0d vgn vss sg13_lv_nmos w=1.5u l=0.5u ng=1
 xmcd1p cd1p rc1d vgn vss sg13_lv_nmos w=3u l=0.5u ng=1
 xmcd2p cd2p rc2d vgn vss sg13_lv_nmos w=6u l=0.5u ng=1
-xcdfn dcn vgp cap_cmim w=7.3u l=7.3u
-xcdb0n dcn cd0n cap_cmim w=2.03u l=2.03u
-xcdb1n dcn cd1n cap_cmim w=2.87u l=2.87u
-xcdb2n dcn cd2n cap_cmim w=4.1u l=4.1u
+xcdfn dcn vgp cap_cmim w=6.918u l=6.918u
+xcdb0n dcn cd0n cap_cmim w=1.919u l=1.919u
+xcdb1n dcn cd1n cap_cmim w=2.735u l=2.735u
+xcdb2n dcn cd2n cap_cmim w=3.891u l=3.891u
 xmcd0n cd0n rc0d vgp vss sg13_lv_nmos w=1.5u l=0.5u ng=1
 xmcd1n cd1n rc1d vgp vss sg13_lv_nmos w=3u l=0.5u ng=1
 xmcd2n cd2n rc2d vgp vss sg13_lv_nmos w=6u l=0.5u ng=1

@@ -4,9 +4,9 @@
 
 xbias ibias vrefp vrefn vcm ib1 ib2 ibt vdd vss bias
 
-* first integrator, loop breaks joined here
+* first integrator, loop breaks joined here, Rg fed from x2
 xint1 inp inn d1p d1n x1p x1n x1p x1n cm1 cm1 calsh intrst rc0 rc1 rc2
-+ trim0 trim1 trim2 trim3 trim4 trim5 vcm ib1 ibt vdd vss integ1
++ trim0 trim1 trim2 trim3 trim4 trim5 vcm ib1 ibt vdd vss x2p x2n integ1
 
 xint2 x1p x1n d2p d2n dcp dcn x2p x2n x2p x2n cm2 cm2 intrst rc0 rc1 rc2 vcm ib2 vdd vss integ2
 

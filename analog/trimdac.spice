@@ -54,8 +54,4 @@ xmib5p b5 t5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmid5n d5 b5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmid5p d5 b5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* estimated wire loads
-cwoutp outp vss 10f
-cwoutn outn vss 10f
-cwibt ibt vss 10f
 .ends trimdac

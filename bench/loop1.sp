@@ -2,13 +2,25 @@ loop1: loop gain of the first integrator at its differential and common-mode bre
 
 .include $ROOT/analog/integ1.spice
 
-* supplies and references
+* supplies and references from the test board
 vvdd vdd 0 {vdd}
+vrp vrefp_s 0 {vrefp}
+rrp vrefp_s vrefp 2
+vrn vrefn_s 0 {vrefn}
+rrn vrefn_s vrefn 2
+
+* bias block from the ibias pin, its vcm into the integrator
+ibias 0 ibias_s {ibias}
+rbias_out ibias_s 0 10meg
+cbias_pad ibias_s 0 2p
+rbias_pin ibias_s ibias 100
+xbias ibias vrefp vrefn vcmi ib1 ib2 ibt vdd 0 bias
+
+* common mode of the mixer and of the stand-ins
 vvcm vcm 0 {vcm}
-vvrefp vrefp 0 {vrefp}
-vvrefn vrefn 0 {vrefn}
-iib1 vdd ib1 {ibias}
-iibt ibt 0 {ibias*0.104}
+
+* ota2 bias diode as the load of ib2
+xmib2 ib2 ib2 0 0 sg13_lv_nmos w=4u l=2u ng=1
 
 * inputs behind the mixer's source resistance
 rsrcp inp srcp {rsrc}
@@ -48,14 +60,19 @@ rt4 t0_s t4 1k
 rt5 t5_s t5 1k
 
 xdut inp inn d1p d1n x1p x1n x1fp x1fn cms1 cmf1 calsh intrst rc0 rc1 rc2
-+ t0 t1 t2 t3 t4 t5 vcm ib1 ibt vdd 0 integ1
++ t0 t1 t2 t3 t4 t5 vcmi ib1 ibt vdd 0 x2p x2n integ1
 
 * integ2 input stand-in: R21 to its virtual ground, input wiring
-xr21p x1fp vg2 0 rppd w=1u l=120.4u b=0
-xr21n x1fn vg2 0 rppd w=1u l=120.4u b=0
+xr21p x1fp vg2 0 rppd w=1u l=138.6u b=0
+xr21n x1fn vg2 0 rppd w=1u l=138.6u b=0
 vvg2 vg2 0 {vcm}
 cx2p x1fp 0 50f
 cx2n x1fn 0 50f
+
+* Rg ends at the second integrator's outputs, low impedance against its
+* 546 kohm
+rx2p x2p vcm 100
+rx2n x2n vcm 100
 
 * Tian probes, differential break (p half +1, n half -1) and common-mode break
 vdmp x1p x1fp dc 0 ac 0
@@ -108,5 +125,7 @@ foreach code 0 7
   wrdata tian_cm_rc{$code}_i.txt v(cmf1) i(vcmb)
   alter @icmb[acmag] = 0
 end
+* CPU of the whole run, for the CI summary
+rusage time
 .endc
 .end

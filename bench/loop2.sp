@@ -3,13 +3,27 @@ loop2: loop gain of the second integrator at its differential and common-mode br
 .include $ROOT/analog/integ2.spice
 .include $ROOT/analog/quant.spice
 
-* supplies and references
+* supplies and references from the test board, vdda feeds only the integrator
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdd}
+vrp vrefp_s 0 {vrefp}
+rrp vrefp_s vrefp 2
+vrn vrefn_s 0 {vrefn}
+rrn vrefn_s vrefn 2
+
+* bias block from the ibias pin, its vcm into the integrator
+ibias 0 ibias_s {ibias}
+rbias_out ibias_s 0 10meg
+cbias_pad ibias_s 0 2p
+rbias_pin ibias_s ibias 100
+xbias ibias vrefp vrefn vcmi ib1 ib2 ibt vdd 0 bias
+
+* ota1 bias diode and trim reference diode as the loads of ib1 and ibt
+xmib1 ib1 ib1 0 0 sg13_lv_nmos w=4u l=2u ng=1
+xmibt ibt ibt vdd vdd sg13_lv_pmos w=64u l=16u ng=32
+
+* common mode of the first integrator's stand-in
 vvcm vcm 0 {vcm}
-vvrefp vrefp 0 {vrefp}
-vvrefn vrefn 0 {vrefn}
-iib2 vdd ib2 {ibias}
 
 * The integrator has no DC feedback, so a bench servo moves x1 until x2 = 0
 * at the operating point. Its L-C corner is near 0.2 mHz, so it is open at
@@ -51,7 +65,11 @@ rrc1 rc1_s rc1 1k
 rrc2 rc2_s rc2 1k
 
 xdut x1p x1n d2p d2n dcp dcn x2p x2n x2fp x2fn cms2 cmf2 intrst rc0 rc1 rc2
-+ vcm ib2 vdda 0 integ2
++ vcmi ib2 vdda 0 integ2
+
+* Rg load of the first integrator, 546 kohm a side to its virtual grounds
+xrgp x2fp vcm 0 rppd w=0.5u l=1074.4u b=0
+xrgn x2fn vcm 0 rppd w=0.5u l=1074.4u b=0
 
 * quantizer load with its clock held low, and the x2 wiring
 vclk clk_s 0 0
@@ -110,5 +128,7 @@ foreach code 0 7
   wrdata tian_cm_rc{$code}_i.txt v(cmf2) i(vcmb)
   alter @icmb[acmag] = 0
 end
+* CPU of the whole run, for the CI summary
+rusage time
 .endc
 .end

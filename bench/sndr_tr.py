@@ -1,10 +1,13 @@
-"""Transistor SNDR: two 2048-cycle records at tone phases 0 and 90 degrees, run in parallel, spectra pooled."""
+"""Transistor SNDR: two 2048-cycle records at tone phases 0 and 90 degrees, run in parallel, spectra pooled, beside the ideal loop."""
 
 import os
+import resource
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from bench.deck import defined_cells, expand, link_logic  # noqa: E402
+from design import loop  # noqa: E402
 from meas import sndr  # noqa: E402
 
 SETTLE = 540  # cycles: reset, RC tune, abort and 100 cycles of settling
@@ -49,40 +52,28 @@ wrdata dout.txt v(dout)
 """
 
 
-def expand(path, root):
-    """Deck text with every $ROOT include inlined, as signoff does for its own decks."""
-    lines = []
-    with open(path) as handle:
-        for line in handle:
-            if line.lower().startswith(".include $root/"):
-                lines.append(expand(os.path.join(root, line.split("/", 1)[1].strip()), root))
-            else:
-                lines.append(line)
-    # ngspice lowercases the co-simulation path, so the run folder holds a link to the logic
-    return "".join(lines).replace("$ROOT/build/rtl/", "./")
-
-
 def main():
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
+    provided = defined_cells(os.environ["SIGNOFF_NETLIST"])
     runs = []
     for phase in (0, 90):
         run_dir = os.path.join(folder, f"phase{phase}")
         os.makedirs(run_dir, exist_ok=True)
         with open(os.path.join(run_dir, "run.sp"), "w") as handle:
             handle.write(DECK.format(phase=phase, header=os.environ["SIGNOFF_HEADER"],
-                                     netlist=os.environ["SIGNOFF_NETLIST"], fixture=expand(os.path.join(root, "bench", "modulator.inc"), root),
+                                     netlist=os.environ["SIGNOFF_NETLIST"], fixture=expand(os.path.join(root, "bench", "modulator.inc"), root, provided),
                                      stop=SETTLE + RECORD))
-        for logic in ("taufbsd_cal.vvp", "taufbsd_cal_short.vvp"):
-            link = os.path.join(run_dir, logic)
-            if not os.path.lexists(link):
-                os.symlink(os.path.join(root, "build", "rtl", logic), link)
+        link_logic(root, run_dir)
         log = open(os.path.join(run_dir, "run.log"), "w")
         runs.append((phase, run_dir, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)))
     failed = False
     for phase, run_dir, log, process in runs:
         process.wait()
         log.close()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    for phase, run_dir, log, process in runs:
         with open(os.path.join(run_dir, "run.log")) as handle:
             text = handle.read()
         for line in text.splitlines():
@@ -93,6 +84,9 @@ def main():
             failed = True
     if failed:
         return 1
+
+    # the noiseless loop of the design NTF, same tone, phases and lengths
+    print(f"sndr_ideal_db = {loop.ideal_sndr((0, 90), SETTLE, RECORD):.4g}")
     return sndr.main([os.path.join(folder, f"phase{phase}", "dout.txt") for phase in (0, 90)]
                      + ["--supply", os.environ["SIGNOFF_VDD"], "--skip", str(SETTLE), "--length", str(RECORD)])
 

@@ -3,14 +3,6 @@ switch_ron: on-resistance of the bank, reset, pin and short switches
 .include $ROOT/analog/integ1.spice
 .include $ROOT/analog/integ2.spice
 
-* This record wants bcs passives whatever the corner, and the locked corners
-* pair ss with wcs. signoff drops a deck's own .lib lines for the kit, so the
-* bcs values of cornerRES.lib and cornerCAP.lib are set here. They come after
-* the corner's .lib lines and replace its values.
-.param rsh_rppd = 234.0
-.param cap_carea = 1.35e-15
-.param cap_cpara = 0.9
-
 * supplies and references
 vvdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
@@ -62,7 +54,7 @@ rdcp dcp vcm 100
 rdcn dcn vcm 100
 
 xfirst inp inn d1p d1n x1p x1n x1fp x1fn cms1 cms1 calsh intrst rc0 rc1 rc2
-+ t0 t1 t2 t3 t4 t5 vcm1 ib1 ibt vdd 0 integ1
++ t0 t1 t2 t3 t4 t5 vcm1 ib1 ibt vdd 0 x2p x2n integ1
 xsecond in2p in2n d2p d2n dcp dcn x2p x2n x2fp x2fn cms2 cms2 intrst rc0 rc1 rc2
 + vcm ib2 vdd 0 integ2
 

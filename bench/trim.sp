@@ -5,8 +5,16 @@ trim: input-referred value of every trim code of the first integrator
 * supplies and references
 vvdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
-iib1 vdd ib1 {ibias}
-iibt ibt 0 {ibias*0.104}
+
+* bias currents from the bias block, fed from the board through the ibias pin
+vvrefp vrefp 0 {vrefp}
+vvrefn vrefn 0 {vrefn}
+ibias 0 ibias_s {ibias}
+rbias_out ibias_s 0 10meg
+rbias_pin ibias_s ibias 100
+xbias ibias vrefp vrefn vcmb ib1 ib2 ibt vdd 0 bias
+* ota2's bias input, about 0.4 V at 10 uA
+rib2 ib2 0 40k
 
 * The load side of the loop break is held at vcm and a bench servo moves the
 * differential input until x1 = 0, so each code costs one operating point.
@@ -43,7 +51,11 @@ rt4 t4 t4s 1k
 rt5 t5 t5s 1k
 
 xdut inp inn d1p d1n x1p x1n x1fp x1fn cms1 cms1 calsh intrst rc0 rc1 rc2
-+ t0 t1 t2 t3 t4 t5 vcm ib1 ibt vdd 0 integ1
++ t0 t1 t2 t3 t4 t5 vcm ib1 ibt vdd 0 x2p x2n integ1
+
+* second integrator outputs at vcm, for Rg
+rx2p x2p vcm 1k
+rx2n x2n vcm 1k
 
 .control
 shell rm -f trim_codes.txt
@@ -92,5 +104,7 @@ else
   echo "trim: servo did not settle at $&failures codes"
   shell rm -f trim_codes.txt
 end
+* CPU of the whole run, for the CI summary
+rusage time
 .endc
 .end

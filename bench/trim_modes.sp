@@ -47,7 +47,11 @@ rt4 t4 t4s 1k
 rt5 t5 t5s 1k
 
 xdut inp inn d1p d1n x1p x1n x1fp x1fn cms1 cms1 calsh intrst rc0 rc1 rc2
-+ t0 t1 t2 t3 t4 t5 vcm ib1 ibt vdd 0 integ1
++ t0 t1 t2 t3 t4 t5 vcm ib1 ibt vdd 0 x2p x2n integ1
+
+* Rg from the second integrator, whose outputs sit at vcm here
+rx2p x2p vcm 1k
+rx2n x2n vcm 1k
 
 .control
 let codes = vector(5)

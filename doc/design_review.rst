@@ -134,3 +134,94 @@ a later review of the same architecture.
        before another can start.
      - Logic bench case that holds cal_en high after completion and checks that
        cal_done and the trim code persist with no restart.
+
+.. list-table:: Review of the revised plan
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - A whole-modulator cycle costs 0.72 s of CPU at tt, and the first cut's
+       check summed to about 250 CPU minutes before the drawn core, the model
+       and the flow, so a 2-core machine could not finish CI in 120 minutes.
+     - serious
+     - One modulator run a corner, with the start-up window overlapping the RC
+       tune, a sinc² read of a short staircase, the trim codes only at tt, and
+       a budget of 180 CPU minutes measured bench by bench.
+     - CI prints each bench's CPU minutes and their sum.
+   * - FC2
+     - The plain (1 - z^-1)^2 loop reads 54.9 to 55.0 dB on long records with
+       the estimated noise, 1 dB above the row, and two short records scatter
+       from 50.6 to 57.4 dB with the phases.
+     - serious
+     - NTF zeros at +/-1.155 MHz through Rg from x2 into the first virtual
+       grounds, coefficients from the optimized NTF (OSR 32, out-of-band gain
+       2.5).
+     - design/loop.py, and sndr_tr, which prints the ideal NTF's figure for
+       the same two records beside the transistor figure.
+   * - FC3
+     - The bias mirrors ran 12 to 26% high because each mirror's drain sat far
+       from its diode's, and the trim bench forced an ideal current, so a
+       0.81 mV step at ss_hot was hidden.
+     - serious
+     - Mirrors with matched drain voltages, and the trim, offset and loop
+       benches take their currents from the bias block through the ibias pin.
+     - The bias bench at every corner, and the trim rows at every corner and
+       sample.
+   * - FC4
+     - A static CMFB error of 20 to 22 mV on x1 at ff_cold read as never
+       settled, and comparator kickback on x2 set the last crossing at tt.
+     - serious
+     - Each common mode, sampled once a cycle just before the decision, must
+       stay within 5 mV of its own final value, which must lie within 30 mV of
+       0.6 V.
+     - The modulator bench at every corner.
+   * - FC5
+     - At zero input the trim codes -32 and 31 put about -/+20 mV on the input
+       by design, and the first cut judged them against a nominal step that is
+       18% off.
+     - serious
+     - The modulator run at tt measures T(c) of the first integrator with
+       operating points and judges the bitstream against it.
+     - The modulator bench at tt.
+   * - FC6
+     - The dc errors of the first cut were multiples of 2.5 mV, the resolution
+       of a 400-cycle count.
+     - minor
+     - A sinc² read of 127 to 191 cycles.
+     - meas/sinc2.py and its tests. The modulator bench.
+   * - FC7
+     - ota1 had 57.2 degrees at ff_cold and 578 MHz at ss_hot on the
+       schematic, and the drawn core adds wiring capacitance at every node.
+     - minor
+     - A schematic target of 560 MHz and 60 degrees at every corner and both
+       rc extremes before drawing.
+     - loop1 at every corner, and on the extracted integ1 in its own
+       configuration.
+   * - FC8
+     - The RC tune picked codes 0 and 7 at the locked corners and printed only
+       the code, so a saturated tune at a crossed corner would pass unseen.
+     - minor
+     - The modulator bench prints the four crossing counts beside the code.
+     - The modulator bench at every corner, and the crossed-corner record.
+   * - FC9
+     - With ss devices, bcs passives, 1.08 V and -30 C the pin switch is 68
+       ohm and nearly off at one end of the swing, and no bench measured its
+       distortion.
+     - minor
+     - A bench of the input network with a -6 dBFS 250 kHz tone, HD3 at most
+       -70 dBc at that crossing.
+     - The crossed-corner record.
+   * - FC10
+     - Two 400-cycle counts from different integrator states differ by up to
+       5 mV, and rerunning the rcmeter transient per cal sample would cost 30
+       CPU minutes.
+     - minor
+     - The model's agreement density comes from a long record, and the cal
+       bench takes the replica's time constant and comparator offset from
+       operating points and short AC runs.
+     - *Not built yet:* the model and the cal bench (on the pending list).

@@ -71,7 +71,10 @@ def margins(freq, gain):
         y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
         share = y0 / (y0 - y1)
         phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-        results.append((math.exp(x0 + share * (x1 - x0)), 180.0 + math.degrees(phase_at)))
+        # A sharp resonance below the crossover can unwrap by a whole turn,
+        # so the margin is folded into -180 to 180 degrees.
+        margin = (math.degrees(phase_at) + 360.0) % 360.0 - 180.0
+        results.append((math.exp(x0 + share * (x1 - x0)), margin))
     return results[-1][0], min(margin for _, margin in results)
 
 

@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from meas import density, loopgain, sndr, trim
+from meas import density, loopgain, sinc2, sndr, trim
 from meas.common import MeasurementError, read_bits
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -246,3 +246,64 @@ def test_density_rejects_bad_records(tmp_path):
     assert density.main([str(tmp_path / "none.txt"), "--reference", "0.5", "--expected-mv", "0", "--last", "4"]) == 1
     with pytest.raises(MeasurementError):
         read_bits(str(path.with_name("none.txt")))
+
+
+# sinc2 read
+
+def plain_loop_bits(level, length):
+    """Ideal (1 - z^-1)^2 loop with a one-bit quantizer, DC input in units of half the reference."""
+    first = second = 0.0
+    bits = np.zeros(length, dtype=int)
+    for n in range(length):
+        out = 1.0 if second >= 0 else -1.0
+        bits[n] = out > 0
+        first += level - out
+        second += first - out
+    return bits
+
+
+@pytest.mark.parametrize("length", [127, 159, 191])
+@pytest.mark.parametrize("level", [-0.7071, -0.3, 0.0013, 0.1234, 0.4142])
+def test_sinc2_reads_a_plain_loop(level, length):
+    bits = plain_loop_bits(level, 50 + length)
+    read = sinc2.read_mv(list(bits[50:]), 0.5)
+    assert read == pytest.approx(level * 500, abs=0.54)
+
+
+def test_sinc2_scale_and_sign(tmp_path, capsys):
+    bits = plain_loop_bits(0.4142, 50 + 127)[50:]
+    assert sinc2.read_mv(list(bits), 1.0) == pytest.approx(0.4142 * 1000, abs=1.1)
+    assert sinc2.read_mv(list(1 - bits), 0.5) == pytest.approx(-0.4142 * 500, abs=0.54)
+    path = tmp_path / "dout.txt"
+    samples = plain_loop_bits(-0.3, 300)
+    path.write_text("".join(f"{n * 7.8125e-9:.6e} {1.2 * bit:.3f}\n" for n, bit in enumerate(samples)))
+    args = ["--reference", "0.5", "--start", "100", "--length", "191", "--supply", "1.2"]
+    assert sinc2.main([str(path), "--expected-mv", "-150"] + args) == 0
+    assert figures(capsys.readouterr().out)["error_mv"] < 0.54
+    assert sinc2.main([str(path), "--expected-mv", "150"] + args) == 0
+    assert figures(capsys.readouterr().out)["error_mv"] == pytest.approx(300, abs=0.6)
+
+
+def test_sinc2_weights():
+    taps = sinc2.weights(7)
+    assert taps == pytest.approx([1 / 16, 2 / 16, 3 / 16, 4 / 16, 3 / 16, 2 / 16, 1 / 16])
+    assert sum(sinc2.weights(127)) == pytest.approx(1.0)
+    # a late one counts less than a middle one
+    assert sinc2.read_mv([0] * 6 + [1], 0.5) == pytest.approx(-500 + 1000 / 16)
+    assert sinc2.read_mv([0] * 3 + [1] + [0] * 3, 0.5) == pytest.approx(-500 + 1000 * 4 / 16)
+    for length in (0, 1, 2, 128):
+        with pytest.raises(MeasurementError):
+            sinc2.weights(length)
+
+
+def test_sinc2_rejects_bad_records(tmp_path):
+    args = ["--reference", "0.5", "--start", "0", "--length", "127", "--expected-mv", "0"]
+    assert sinc2.main([str(tmp_path / "none.txt")] + args) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1\n0\n2\n" * 60)
+    assert sinc2.main([str(garbled)] + args) == 1
+    short = tmp_path / "short.txt"
+    short.write_text("1\n0\n" * 60)
+    assert sinc2.main([str(short)] + args) == 1
+    with pytest.raises(MeasurementError):
+        sinc2.read_mv([1, 0, 2], 0.5)

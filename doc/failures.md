@@ -95,3 +95,75 @@ each run folder (ngspice lowercases the co-simulation path), and fails on
   outputs near ground and the input pair cut off. The reset switches are PMOS
   only in both integrators now.
 - The DAC's NMOS switch reached 204 ohm at ss_cold and is now 36 um wide.
+
+## ota1 common-mode margin read 424 degrees
+
+After the loop bench took its bias from the bias block, the common-mode margin
+of ota1 read 424 degrees and would have passed. The servo's input sources rode
+on the bias block's vcm node, so that node moved with the probe and the
+unwrapped phase wound a full turn. The bench sources now have their own vcm,
+the bias block's vcm feeds only the integrator, and the loop-gain script folds
+every margin into -180 to 180 degrees, with a test.
+
+## ota1 crossover fell after the bias mirrors were mended
+
+With the cascoded bias mirrors (below) ota1 no longer got 16% more than its
+drawn current, and its ss_hot crossover fell from 618 to 534 MHz with no change
+to the OTA. A larger Rz made it worse, because the Rz zero sits below the
+crossover and the ff_cold margin at rc code 0 is set by the output pole. The
+output sinks went from 136 to 160 um and Cc from 15 to 15.5 um, which gives
+575.8 MHz and 61.8 degrees at worst over the corners and both rc extremes
+(loop1, schematic).
+
+## Bias mirrors ran 6 to 25% high
+
+Each mirror's drain sat far from its diode's, so the trim reference ran 9.6 to
+25.4% high and the OTA biases 5.7 to 25% high over the corners, and the trim
+and offset benches hid it by forcing ideal currents. Every mirror is now a
+wide-swing cascode biased from a resistor in its reference leg, the trim
+reference and its mirrors use L = 30 um, and the trim, offset and loop benches
+take their currents from the bias block through the ibias pin. The ratio
+errors are now -0.05 to -0.23% for the trim mirror and -0.30 to -0.72% for the
+OTA mirrors, with a trim-mirror sigma of 0.27 to 0.37% over 10 samples (bias
+bench, schematic).
+
+## Start-up still misses 2 us, now because of the calibration short
+
+The modulator bench overlaps the start-up window with the RC tune and drops
+cal_en 440 cycles after raising it. Both common modes settle within 5 mV of
+their final values 0.37 to 0.49 us after the ramp, but the logic enters the
+calibration short as soon as the tune ends (280 to 383 cycles after cal_en),
+and calsh with intrst pulls the x1 common mode down by 23 to 31 mV and x2 by 31
+to 47 mV. The abort adds another step of up to 20 mV. The last excursion comes
+just after the abort, so the figure reads 3.25 to 3.60 us (modulator bench,
+four corners, schematic). No bench timing avoids it while a finished tune
+always enters the short. The candidate fixes are a logic change that lets a
+fall of cal_en during the tune finish the tune without the short, or switches
+that inject less common-mode charge. Neither is made yet.
+
+## Input network HD3 at -68.5 dBc with slow devices and cold
+
+The new input_hd3 bench reads -84 dBc at tt but -68.5 dBc at ss_cold and -67.0
+dBc with ss devices, bcs passives, 1.08 V and -30 C, against -70 dBc. With the
+pin switches replaced by a short the same run reads -91.6 dBc, and with the
+switches twice as wide -69.5 dBc, because their junctions sit on the signal
+side of Rin and draw a nonlinear current that never reaches the integrator.
+The planned fix moves the switch to the virtual-ground end of Rin, where it sees
+no signal swing, with a 10 kohm replica to vcm for the calibration. It is not
+made yet.
+
+## First layout of integ1 lost 16% of crossover
+
+The first cut of the layout ran every net to one bank of vertical spines on
+the right. vgp carried 927 um of wire (about 340 fF), x1p and x1n coupled 118
+fF to each other, the crossover fell to 484 MHz and the common-mode margin to
+28 degrees. The long resistors now lie flat and grouped by block, the loop nets
+get tracks with empty neighbours, each spine sits near its pins, and Metal3
+and Metal4 are 0.2 um wide. The extracted crossover is 524 MHz at ss_hot
+against 576 MHz on the schematic.
+
+## No operating point on the extracted integ1 at ss_cold
+
+Magic leaves each rppd body as a net that holds only capacitance, so loop1 on
+the extracted netlist found no operating point at ss_cold (outputs at 0 and
+1.06 V). Every extracted bench runs with rshunt = 1e12.
