@@ -14,6 +14,12 @@ from meas.common import MeasurementError  # noqa: E402
 
 FAILURES = ("rror", "Unable to open", "mismatched XSPICE", "imestep too small")
 
+# With the extracted integ1, reltol = 2e-3 stopped with "timestep too small" at
+# tt and ss_hot, and 1e-3 did not. A run that still stops is run once more at
+# half the tolerance, and says so.
+RELTOL = 1e-3
+RELTOL_RETRY = 5e-4
+
 # schedule in clock cycles from t = 0
 RAMP_US = 1.0
 TUNE_WINDOW = 440  # cal_en high; the slowest tune (ss_hot) ends 383 cycles after the rise
@@ -50,8 +56,8 @@ xlogic clk reset cal_en dout rcm_trip t0 t1 t2 t3 t4 t5 c0 c1 c2 c3 c4 c5 rc0 rc
 vreset reset 0 pwl(0 0 {ramp} {{vdd}} {{{release}*period}} {{vdd}} {{{release}*period+tedge}} 0)
 vcal cal_en 0 pwl(0 0 {{{release}*period}} 0 {{{release}*period+tedge}} {{vdd}} {{{abort}*period}} {{vdd}} {{{abort}*period+tedge}} 0)
 
-* reltol = 2e-3 reads the same figures as 1e-3 within the sinc2 resolution at 22% less CPU; KLU saves nothing here
-.options method=gear reltol=2e-3 abstol=1e-10 itl4=40 rshunt=1e12
+* KLU saves nothing here
+.options method=gear reltol={reltol} abstol=1e-10 itl4=40 rshunt=1e12
 .tran {{period}} {{{stop}*period}} 0 0.5n
 .control
 save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(rcm_run) v(calsh) v(intrst)
@@ -407,13 +413,13 @@ def main():
 
     run_dir = os.path.join(folder, "modulator")
     deck = DECK.format(
-        corner=corner, header=header, netlist=netlist,
+        corner=corner, header=header, netlist=netlist, reltol="{reltol}",
         fixture=ramp_references(expand(os.path.join(root, "bench", "modulator.inc"), root, provided)),
         ramp=f"{RAMP_US}u", input_p=schedule.inputs(1), input_n=schedule.inputs(-1),
         trim=schedule.trim_drive(),
         release=schedule.release, abort=schedule.abort,
         stop=schedule.stop, half=vdd / 2, ibias=os.environ["SIGNOFF_IBIAS"])
-    runs = [("modulator", run_dir) + start_linked(root, run_dir, deck)]
+    runs = [("modulator", run_dir) + start_linked(root, run_dir, deck.replace("{reltol}", str(RELTOL)))]
 
     if with_trim:
         trim_dir = os.path.join(folder, "trim")
@@ -429,6 +435,10 @@ def main():
     texts = {}
     for name, path, log, process in runs:
         texts[name] = finish(name, path, log, process)
+    if texts["modulator"] is None and stalled(run_dir):
+        print(f"modulator: the run stopped on its time step at reltol {RELTOL}, run again at {RELTOL_RETRY}")
+        log, process = start(run_dir, deck.replace("{reltol}", str(RELTOL_RETRY)))
+        texts["modulator"] = finish("modulator", run_dir, log, process)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
     print(f"cpu_s = {cpu:.1f}")
@@ -451,6 +461,11 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0
+
+
+def stalled(run_dir):
+    with open(os.path.join(run_dir, "run.log")) as handle:
+        return "imestep too small" in handle.read()
 
 
 def start_linked(root, run_dir, deck):

@@ -179,7 +179,9 @@ a later review of the same architecture.
      - Each common mode, sampled once a cycle just before the decision, must
        stay within 5 mV of its own final value, which must lie within 30 mV of
        0.6 V.
-     - The modulator bench at every corner.
+     - The modulator bench at every corner. The row still misses, because the
+       calibration short after the RC tune disturbs both common modes; it
+       stands on the pending list.
    * - FC5
      - At zero input the trim codes -32 and 31 put about -/+20 mV on the input
        by design, and the first cut judged them against a nominal step that is
@@ -200,13 +202,14 @@ a later review of the same architecture.
      - minor
      - A schematic target of 560 MHz and 60 degrees at every corner and both
        rc extremes before drawing.
-     - loop1 at every corner, and on the extracted integ1 in its own
-       configuration.
+     - loop1 at every corner and both rc extremes on the schematic, then on
+       the extracted integ1 in both configurations.
    * - FC8
      - The RC tune picked codes 0 and 7 at the locked corners and printed only
        the code, so a saturated tune at a crossed corner would pass unseen.
      - minor
-     - The modulator bench prints the four crossing counts beside the code.
+     - The modulator bench prints the four crossing counts and the RC error
+       left at the chosen code beside the code.
      - The modulator bench at every corner, and the crossed-corner record.
    * - FC9
      - With ss devices, bcs passives, 1.08 V and -30 C the pin switch is 68
@@ -215,7 +218,8 @@ a later review of the same architecture.
      - minor
      - A bench of the input network with a -6 dBFS 250 kHz tone, HD3 at most
        -70 dBc at that crossing.
-     - The crossed-corner record.
+     - make input-hd3 and make crossed. HD3 misses at ss_cold and at the slow
+       and cold crossing, and stands on the pending list.
    * - FC10
      - Two 400-cycle counts from different integrator states differ by up to
        5 mV, and rerunning the rcmeter transient per cal sample would cost 30

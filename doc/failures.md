@@ -167,3 +167,23 @@ against 576 MHz on the schematic.
 Magic leaves each rppd body as a net that holds only capacitance, so loop1 on
 the extracted netlist found no operating point at ss_cold (outputs at 0 and
 1.06 V). Every extracted bench runs with rshunt = 1e12.
+
+## Merged fingers lost their fringe capacitance
+
+Magic extracts every finger as its own device, so the extracted integ1 held 654
+PSP transistors against 103 in the schematic and a modulator cycle cost 1.66 s
+of CPU against 0.46 s. The first merge summed w and ng, which keeps the current
+exact, but the kit writes the outer fringe capacitance as cfrw/ng, so a merged
+device kept the fringe of one finger, and loop1 read 582 instead of 524 MHz at
+ss_hot. The merge now writes m copies of one finger, which matches Magic's
+netlist to about 1e-9 in current and capacitance and costs 0.49 s a cycle. Note
+that m copies share one mismatch draw, so mismatch rows on the merged netlist
+are pessimistic (offset sigma 1.1 mV at tt against 0.6 mV on the schematic).
+
+## Modulator stopped on its time step with the extracted integ1
+
+With the extracted integ1 the modulator run stopped with "timestep too small"
+at tt (0.82 us, during the supply ramp) and at ss_hot (3.4 us) at reltol = 2e-3,
+and at ss_hot also with a maximum step of 0.25 ns. At reltol = 1e-3 both runs
+complete. The bench now runs at 1e-3, which costs about 25% more CPU, and runs
+once more at 5e-4 if it still stops, saying so in its log.
