@@ -10,71 +10,144 @@ as carrier leakage, so its main figure is an input-referred offset of at most
 integrator RC time constants to the clock.
 
 ```
-              integ1                       integ2                quant
- inp  500 ohm  ┌─────────────────────┐     ┌────────────────┐    ┌──────────────────┐
- ────/\/\───┬──┤ pin switch, Rin ─┐  │     │ R21 ─┐         │    │ StrongARM, clk ↑ │
- inn        │  │ Rdac1 ───────────┼─ ota1 ─┤ Rdac2┼─ ota2 ──┼────┤ SR latch         ├──┬── dout
- ────/\/\───┤  │ trimdac (63 units)┘ C1 bank│ Cd ──┘  C2 bank │    │ register, clk ↓  │  │
-            │  │ 500 ohm replicas to vcm   │                 │    └──────────────────┘  │
-               └──────▲──────────────┘     └──▲─────▲────────┘                          │
-                      │ NRZ                    │     │ capacitive (half-cycle delay)      │
-                      └───── dac: switches to vrefp / vrefn ◄──────────────────────────────┤
+              integ1 (drawn)                integ2                quant
+ inp  500 ohm  ┌──────────────────────┐     ┌────────────────┐    ┌──────────────────┐
+ ────/\/\───┬──┤ pin switch, Rin ─┐   │     │ R21 ─┐         │    │ StrongARM, clk ↑ │
+ inn        │  │ Rdac1 ───────────┼─ ota1 ──┤ Rdac2┼─ ota2 ──┼─┬──┤ SR latch         ├──┬── dout
+ ────/\/\───┤  │ trimdac (63 units)┘ C1 bank │ Cd ──┘  C2 bank │ │  │ register, clk ↓  │  │
+            │  │ Rg ◄─────────────────────────────────────────────┘  └──────────────────┘  │
+            │  │ 500 ohm replicas to vcm    │                 │                          │
+               └──────▲───────────────┘     └──▲─────▲────────┘                          │
+                      │ NRZ                     │     │ capacitive (half-cycle delay)      │
+                      └───── dac: switches to vrefp / vrefn ◄───────────────────────────────┤
  rcmeter (replica RC against the clock) ── rcm_trip ──► taufbsd_cal ◄── clk, reset, cal_en, dout
                                                         ├──► trim_code[5:0], cal_done
                                                         └──► trim[5:0], rc[2:0], calsh, intrst, rcm_run, rcm_dir
 ```
 
+The loop filter is the optimized second-order NTF for an oversampling ratio of
+32 with an out-of-band gain of 2.5. Its zeros sit at +/-1.155 MHz, set by Rg
+from the second integrator's outputs back into the first virtual grounds.
+`python3 design/loop.py` derives the loop coefficients and the component values
+from the NTF and checks them on a behavioral loop:
+
+| Coefficient | Value | Set by |
+|---|---|---|
+| k1 | 0.1754 | Rdac1, C1 (Rin + 500 ohm = Rdac1 = 10 kohm, C1 = 1.95 pF at rc code 3) |
+| k2 | 0.4053 | R21 = 35.68 kohm, C2 = 0.50 pF |
+| k0 | 0.1808 | Cd = 90.4 fF into the second virtual ground |
+| g | 0.00321 | Rg = 546.1 kohm a side (four rppd units), crossed |
+
+On eight 65,536-cycle records with the estimated input noise of 41 nV/rtHz the
+behavioral loop reads 58.04 to 58.99 dB at -6 dBFS, and its DC error within
++/-5 mV of zero input is 0.041 mV (design/loop.py, behavioral). At DC the first
+integrator balances k1 (u - v) against g x2, so the density settles at
+u - (g/k1) mean(x2) rather than at u. A scratch behavioral run of the same loop
+put this gain error at about 1% at +/-0.75 of full scale, and the model will
+carry it.
+
 ## Results
 
-Figures come from the schematic netlists (no block is drawn yet) through
-`signoff run signoff/taufbsd.toml`, run by `.ci/run` in a clean clone of the
-first commit of the modulator, unless the row names another run. "Worst" is over
-the four corners (tt, ss_cold, ss_hot, ff_cold) and, where the row has them, ten
-fixed-seed mismatch samples.
+Figures come from `signoff run` of both configurations in the CI run of
+commit b4c57f6 in a clean clone (the commit after it only mends the build of a
+planted fault and the documents). Every modulator bench simulates the
+extracted integ1, and the blocks that are not drawn yet (integ2, quant, dac,
+bias, rcmeter) from their schematics, so signoff marks these rows "met on the
+schematic". "Worst" is over the four corners (tt, ss_cold, ss_hot, ff_cold)
+and, where the row has them, ten fixed-seed mismatch samples.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Untrimmed offset | <= 15 mV | 3.87 mV | ss_cold, sample 8 | schematic | met |
-| Trim step, smallest | >= 0.5 mV | 0.585 mV | ff_cold | schematic | met |
-| Trim step, largest | <= 0.8 mV | 0.721 mV | ss_hot | schematic | met |
-| Trim monotonic (smallest step, samples) | >= 0 mV | 0.493 mV | ff_cold, sample 1 | schematic | met |
-| First loop unity-gain frequency | >= 500 MHz | 578 MHz | ss_hot | schematic | met |
-| First loop phase margin | >= 55 deg | 57.2 deg | ff_cold | schematic | met |
-| First OTA common-mode margin | >= 45 deg | 58.9 deg | ff_cold | schematic | met |
-| Second loop phase margin | >= 55 deg | 77.2 deg | ff_cold | schematic | met |
-| Second OTA common-mode margin | >= 45 deg | 53.8 deg | ss_hot | schematic | met |
-| DC error across full scale (-0.75, 0, +0.75 FS) | <= 10 mV | 7.83 mV | ff_cold, +0.75 FS | schematic, whole modulator with the logic | met |
-| DC error at trim codes -32, 0, 31 | <= 10 mV | 2.03 mV | tt, code -32 | schematic, whole modulator with the logic | met |
-| Transistor SNDR, two pooled records | >= 54 dB | 57.4 dB | tt | schematic, whole modulator with the logic, RC code 3 from the tune; a single `signoff sim` run of sndr_tr after its logic include was mended (the CI run had no logic loaded and is void) | met |
-| Power at 1.2 V, 27 C | <= 6 mW | 3.97 mW (3.94 from vdd) | tt | schematic, whole modulator with the logic; a single `signoff sim` run of the power bench after its save list was mended (the CI run lost the reference vectors) | met |
-| Start-up after a 1 us ramp | <= 2 us | 2.78 us | tt | schematic, whole modulator with the logic; a single `signoff sim` run of the startup bench after its control script was mended (the CI run printed no figure) | missed |
+| Untrimmed offset | <= 15 mV | 3.57 mV | ss_cold, sample 7 | extracted integ1 | met |
+| Trim step, smallest | >= 0.5 mV | 0.585 mV | ff_cold | extracted integ1 | met |
+| Trim step, largest | <= 0.8 mV | 0.720 mV | ss_hot | extracted integ1 | met |
+| Trim monotonic (smallest step, samples) | >= 0 mV | 0.533 mV | ff_cold, sample 4 | extracted integ1 | met |
+| First loop unity-gain frequency | >= 500 MHz | 524.1 MHz | ss_hot | extracted integ1, both configurations | met |
+| First loop phase margin | >= 55 deg | 56.6 deg | ff_cold | extracted integ1 | met |
+| First OTA common-mode margin | >= 45 deg | 53.3 deg | ff_cold | extracted integ1 | met |
+| Second loop phase margin | >= 55 deg | 75.9 deg | ff_cold | schematic integ2 | met |
+| Second OTA common-mode margin | >= 45 deg | 53.8 deg | ss_hot | schematic integ2 | met |
+| Transistor SNDR, two pooled records | >= 54 dB | 55.24 dB (ideal NTF on the same records 58.65 dB) | tt | whole modulator with the logic, RC code 3 from the tune | met |
+| Start-up after a 1 us ramp | <= 2 us | 3.61 us | ff_cold | whole modulator with the logic | missed |
+| DC error across full scale (-0.75, 0, +0.75 FS) | <= 10 mV | 9.52 mV | ff_cold, -0.75 FS | whole modulator with the logic | met |
+| DC error at trim codes -32, 0, 31 | <= 10 mV | 0.48 mV | tt | whole modulator against T(c) of integ1 | met |
+| Power at 1.2 V, 27 C | <= 6 mW | 3.72 mW | tt | whole modulator with the logic | met |
 | Logic bench failures | 0 | 0 | | Icarus, around a behavioral stand-in of the modulator | met |
 | Unknown outputs after reset | 0 | 0 | | Icarus | met |
 | Offset after trim | <= 0.8 mV | | | model | not built yet |
 | Calibration time | <= 450 us | 392.8 us in the logic bench | | Icarus; the row needs the model | not built yet |
 | Model SNDR | >= 54 dB | | | model | not built yet |
-| Model agreement | <= 10 mV | | | model | not built yet |
+| Model agreement | <= 10 mV | +0.25 FS density 0.6225 on transistors at every corner but ss_cold (0.625) | | model | not built yet |
 | Flow routing violations, setup and hold slack | 0, >= 0 ns | | | stock flow | not built yet |
 
-The RC tune on the transistor rcmeter picked code 3 at tt, 1 at ss_cold, 0 at
-ss_hot and 7 at ff_cold in every dc run of the same CI run, which is the spread
-that the RC corners call for (review finding DR2). The dc error is mostly the
-density resolution of 2.5 mV a count over 400 cycles plus a gain error of about
-1% at +/-0.75 of full scale. Every unmet or not yet built row, and every block
+signoff/integ1.toml ends SIGNOFF PASS: DRC clean with the kit's deck, LVS
+matched, the extraction accepted and the unity-gain frequency met on the
+extracted netlist (524.1 MHz at ss_hot), and the planted layout fault caught
+by LVS.
+
+The modulator run at each corner tunes the RC on the transistor rcmeter while
+it starts up. The tune picked code 3 at tt (counts 64, 63, 64, 63), 1 at
+ss_cold (76, 75, 76, 75), 0 at ss_hot (78, 76, 77, 76) and 7 at ff_cold (51
+four times), which leaves an RC error of 0.0, +3.6, -2.5 and +1.0%. The dc
+error is a gain error of 1.5 to 2.5% at +/-0.75 of full scale, with the
+zero-input read within 0.25 mV. About 1% of it is the resonator's own DC gain
+error (above), and the rest comes from resistor ratios, switch on-resistance,
+DAC edges and the DC gain of ota1 (see the pending list). The start-up row
+misses because the calibration short that follows the finished RC tune pulls
+both common modes down by 23 to 47 mV, well after both have settled (within
+5 mV 0.37 to 0.49 us after the ramp, schematic run of the same bench). The
+transistor SNDR lost about 3 dB when the extracted integ1 replaced the
+schematic (58.38 dB), most likely through the capacitance of the long Rg
+units (doc/failures.md). Every unmet or not yet built row, and every block
 budget that is missed, stands in `signoff/pending` with its reason.
+
+## Crossed corners
+
+`make crossed` runs each block's shortest bench once at the crossings of the
+specification's ranges that the four locked corners do not reach. The figures
+below come from one run of it on the schematic (before integ1 was extracted
+into the benches). The offset column is the nominal circuit without mismatch.
+
+| Bench | ss, -30 C, 1.08 V, bcs passives | ff, 85 C, 1.08 V, wcs passives | ff, -30 C, 1.32 V, wcs passives |
+|---|---|---|---|
+| loop1: UGF, PM, CM PM | 735.5 MHz, 59.4 deg, 57.5 deg | 610.0 MHz, 74.1 deg, 69.0 deg | 840.3 MHz, 58.4 deg, 68.8 deg |
+| loop2: PM, CM PM | 74.1 deg, 50.3 deg | 78.0 deg, 61.7 deg | 80.5 deg, 58.6 deg |
+| offset, nominal | 0.29 mV | 0.36 mV | 0.35 mV |
+| trim: smallest and largest step | 0.581, 0.587 mV | 0.716, 0.718 mV | 0.706, 0.708 mV |
+| quant: decision at 1 mV, register delay | 871 ps, 168 ps | 505 ps, 111 ps | 348 ps, 77 ps |
+| rcmeter: crossing up and down | 51.1, 50.1 cycles | 78.0, 75.0 cycles | 76.0, 76.0 cycles |
+| switch_ron: pin switch, bank Ron x C | 67.6 ohm, 153 ps | 39.2 ohm, 63 ps | 21.0 ohm, 19 ps |
+| input_hd3: HD3 at -6 dBFS, 250 kHz | -67.0 dBc | -82.3 dBc | -85.6 dBc |
+
+Every block works at the three crossings, and every row of the specification
+that these benches carry holds there. The rcmeter crossings (50 to 78 cycles)
+lie within a cycle of those at the locked corners, and the tune then leaves at
+most half a bank step of RC error (-2.8 to +4%, from the counts and the
+logic's table). Three
+budgets of the plan are missed, at the slow and cold crossing as at ss_cold:
+the register delay (150 ps), the bank switch Ron x C (30 ps) and the input
+network's HD3 (-70 dBc). The pin switch junctions on the signal side of Rin
+cause the distortion, and its fix is on the pending list with the other two.
 
 ## Recorded runs
 
 These runs are too long or too special for CI. Each is a make target that runs
-one bench of bench/records.toml, and each figure below comes from the schematic.
+one bench of bench/records.toml.
+
+Unless the row says otherwise, each figure comes from one `signoff sim` of the
+target's bench at the four locked corners on the circuit of this commit, with
+the extracted integ1 where the bench holds it (trim-modes, switch-ron,
+input-hd3) and the schematic elsewhere.
 
 | Target | What it shows | Result |
 |---|---|---|
-| make trim-modes | Trim step in conversion and in calibration (review finding DR6) | Ratio of the two steps 99.998% at tt, 100.2% at ss_cold, 100.24% at ss_hot, 99.71% at ff_cold. The largest error a calibrated code carries into conversion is 0.054 mV, at the ends of the trim range |
-| make switch-ron | On-resistance of the pin, bank and reset switches with ss devices, bcs passives, 1.08 V and -30 C (DR12) | Pin switch 68 ohm, bank Ron x C up to 166 ps (30 ps budget), reset switch 2.9 kohm. At tt: 40 ohm and 35 ps |
-| make rcmeter | Crossing time of the rcmeter replica in both directions | 64.0 and 62.0 cycles after rcm_run at tt |
-| make quant | Comparator decision time and register delay | Decision at 1 mV 513 ps (tt) to 871 ps (ss_cold). Register 110 ps at tt, 168 ps at ss_cold against a 150 ps budget |
-| make cal-short | Calibration on the transistor modulator at tt with a 10 mV offset injected at the virtual ground, 512 counted cycles a step | The RC tune picked code 3. The trim code went 0, -16, -8, -12, -14, -13, one search step every 5 us, and cal_done rose at 32.9 us. Code -13 leaves 1.9 mV of the 10 mV, about one count of the 512-cycle window (2 mV); the full search counts 8192 cycles for a resolution of 0.12 mV |
+| make trim-modes | Trim step in conversion and in calibration (review finding DR6) | Ratio of the two steps 99.998% at tt, 100.2% at ss_cold, 100.24% at ss_hot, 99.72% at ff_cold. The largest error a calibrated code carries into conversion is 0.053 mV |
+| make input-hd3 | HD3 of the input network at -6 dBFS and 250 kHz, read on x1 with the OTA holding the virtual grounds (FC9) | -84.5 dBc at tt, -68.5 at ss_cold, -84.1 at ss_hot, -86.2 at ff_cold, against -70 dBc |
+| make bias | Ratio error of every bias mirror at its real load (FC3) | Trim mirror -0.05 to -0.23%, OTA mirrors -0.30 to -0.72% |
+| make switch-ron | On-resistance of the pin, bank and reset switches | At tt: pin switch 40 ohm, bank Ron x C 39 ps, reset switch 2.2 kohm. The slow and cold crossing is in the table above |
+| make rcmeter | Crossing time of the rcmeter replica in both directions | 64.0 and 62.0 cycles at tt, 76.1 and 71.1 at ss_cold, 78.1 and 70.1 at ss_hot, 51.0 and 51.0 at ff_cold |
+| make quant | Comparator decision time at 1 mV and register delay | Decision 513 ps at tt to 871 ps at ss_cold. Register 110 ps at tt, 166 to 168 ps at ss_cold and ss_hot against a 150 ps budget |
+| make cal-short | Calibration on the transistor modulator at tt with a 10 mV offset injected at the virtual ground, 512 counted cycles a step | First cut only, not rerun on this circuit: the trim code went 0, -16, -8, -12, -14, -13, one step every 5 us, and cal_done rose at 32.9 us |
 
 ## Pins
 
@@ -86,7 +159,7 @@ one bench of bench/records.toml, and each figure below comes from the schematic.
 | ibias | input | 10 uA into a diode-connected NMOS |
 | clk | input | 128 MHz |
 | reset | input | Asynchronous, active high. Trim code 0, RC code 3, integrators held in reset |
-| cal_en | input | Each rise starts one calibration once it has been high for 4 synchronized cycles. A fall during calibration aborts it |
+| cal_en | input | Each rise starts one calibration once it has been high for 4 synchronized cycles. A fall during calibration aborts it and restores the code and cal_done from before |
 | dout | output | Bitstream, 1 for a positive input, changes after the falling clock edge |
 | trim_code[5:0] | output | Signed trim code, -32 to 31 |
 | cal_done | output | High once a calibration has completed |
@@ -94,54 +167,97 @@ one bench of bench/records.toml, and each figure below comes from the schematic.
 ## Use
 
 The project needs ngspice (45 or later, with XSPICE and the Icarus co-simulation
-library), Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only
-the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means
-that every failure stands on the pending list in `signoff/pending`.
+library), Icarus Verilog, KLayout with its Python module, Magic and Netgen,
+Python 3 with numpy, scipy, pytest and pydsm (the delta-sigma toolbox, which
+builds against libopenblas-dev), the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command installed on this machine. Only the last line
+of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every
+failure stands on the pending list in `signoff/pending`.
 
-Run the typical-corner modulator benches (the dc transfer points and the power):
+Draw the first integrator, extract it and merge its parallel fingers (this is
+the netlist that every modulator bench simulates):
+
+    make extract
+
+Run the whole modulator at the typical corner, and the tests:
 
     make typical
-
-Run the tests (the measurement scripts and the Icarus benches of the logic):
-
     make test
 
-CI runs `.ci/run`, which builds the logic, runs `make test` and then
-`signoff run signoff/taufbsd.toml`, prints the pending list and its wall time.
+CI runs `.ci/run`. It installs what is missing, builds the logic and the
+extracted integ1, runs the tests, runs `signoff run` on signoff/integ1.toml
+and signoff/taufbsd.toml, and prints the CPU minutes of every bench, the
+pending list and its wall time.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| analog/ | One SPICE subcircuit a block. Leaves: ota1, trimdac, ota2, strongarm, dac, bias. Parents: integ1, integ2, quant, rcmeter, taufbsd_core |
+| analog/ | One SPICE subcircuit a block. Leaves: integ1 (drawn, with ota1 and trimdac inside), ota2, strongarm, dac, bias. Parents: integ2, quant, rcmeter, taufbsd_core |
+| layout/ | integ1.py draws the first integrator with the kit's PCells, merge_devices.py merges the parallel fingers of its extracted netlist, render.py makes doc/integ1_layout.png (generated by `make layout-png`) |
+| design/ | loop.py, the loop coefficients and component values from the NTF |
 | rtl/ | taufbsd_cal.sv, the calibration logic |
-| bench/ | ngspice decks, the co-simulation include of the logic, the command bench of the transistor SNDR, and bench/records.toml for runs too long for CI |
-| meas/ | Measurement scripts: loop gain and margins, trim steps, SNDR, ones density |
+| bench/ | ngspice decks, the command benches of the modulator and the transistor SNDR, the CPU summary of CI, bench/records.toml for runs too long for CI and bench/crossed.toml for the crossed corners |
+| meas/ | Measurement scripts: loop gain and margins, trim steps, SNDR, sinc2 and ones density, harmonics |
 | tb/ | Icarus benches of the logic and its behavioral stand-ins of the modulator and the rcmeter |
-| tests/ | pytest tests of the scripts and the logic. tests/cases holds the inputs we wrote |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review, design failures |
+| tests/ | pytest tests of the scripts and the logic. tests/cases holds the inputs we wrote, tests/faults the planted faults |
+| signoff/ | The two sign-off configurations (taufbsd of kind models, integ1 of kind analog), the locked limits and the pending list |
+| doc/ | Design review, design failures, the layout picture |
+
+## The drawn first integrator
+
+![integ1 layout](doc/integ1_layout.png)
+
+integ1 is drawn by layout/integ1.py, which reads every device and its size
+from the schematics of integ1, ota1 and trimdac, places it with the kit's
+PCells and wires it on its own Metal3 channels and Metal4 spines, so a change
+of size needs only a rerun. Every port is labelled on Metal4, including the
+two loop breaks (x1p/x1n against x1fp/x1fn, cms1 against cmf1). The cell is
+295,460 um2, most of it the four Rg units of 268.6 um a side laid flat
+(signoff/integ1.toml, extracted layout).
+
+| Part | How it is matched |
+|---|---|
+| Input pair | Common-centroid quad (ABBA over BAAB), 4 + 4 units of 4 fingers, dummies at both row ends |
+| First-stage loads, mirrors, CMFB pairs | ABBA, the tail in two adjacent halves |
+| Trim array | 95 equal PMOS units on a 10 x 10 grid with 25 dummies; every group but the single unit has its centroid at the centre |
+| Rin, Rdac1, replicas, Rg | p and n units interleaved, a dummy strip at both ends |
+| C1 banks | Side by side, not common-centroid (on the pending list) |
+
+signoff/integ1.toml judges DRC with the kit's deck, LVS, the capacitance-only
+extraction and the unity-gain frequency of the first loop on the extracted
+netlist. Magic extracts every finger as its own device (654 PSP transistors
+against 103 in the schematic, 5,524 fF of wiring), which would cost 1.66 s of
+CPU a modulator cycle. `make extract` therefore merges parallel fingers into m
+copies of one finger and drops shorted dummies, which gives 103 transistors,
+keeps every parasitic capacitor and matches Magic's netlist within about 1e-9
+in current and capacitance (0.49 s a cycle at tt). signoff's pex check accepts
+it as the project's own extraction, and every modulator bench simulates it.
+Because m copies share one mismatch draw, mismatch on the merged netlist is
+pessimistic for the merged devices.
 
 ## Benches and CPU time
 
-Run minutes are the summed wall time of each bench's runs in the CI run of the
-first modulator commit on 8 cores, with nine ngspice processes sharing them, so
-they slightly overstate CPU time. The whole run took 4,610 s of wall time.
+CI prints the CPU minutes of every bench from the logs of signoff's runs (the
+`cpu_s` that each command bench prints for its own ngspice runs, and the
+analysis time that each plain deck prints at its end). The table is the CI run
+of commit b4c57f6 on 8 cores, whose whole run took 1,782 s of wall time.
 
-| Bench | Rows | Runs | Run minutes |
-|---|---|---|---|
-| offset | offset_untrimmed | 40 | 1.4 |
-| trim | trim_step_min, trim_step_max, trim_monotonic | 44 | 32 |
-| loop1, loop2 | ota1_*, ota2_* | 8 | 0.9 |
-| dc | dc_transfer, dc_trim_codes | 14 | 407 |
-| sndr_tr | sndr_transistor (two records in parallel) | 1 | 138 |
-| power | power | 1 | 14 |
-| startup | startup | 4 | 33 |
-| logic, reset | logic_bench, logic_reset | 2 | 0.4 |
+| Configuration | Bench | Rows | Runs | CPU minutes |
+|---|---|---|---|---|
+| integ1 | loop1 | ota1_ugf, extracted layout | 4 | 0.3 |
+| taufbsd | offset | offset_untrimmed | 40 | 0.5 |
+| taufbsd | trim | trim_step_min, trim_step_max, trim_monotonic | 44 | 17.3 |
+| taufbsd | loop1, loop2 | ota1_*, ota2_* | 8 | 0.5 |
+| taufbsd | modulator | startup, dc_transfer, power, dc_trim_codes | 4 | 78.2 |
+| taufbsd | sndr_tr | sndr_transistor (two records in parallel) | 1 | 52.7 |
+| taufbsd | logic, reset | logic_bench, logic_reset | 2 | Icarus, not counted |
+| | | | | 149.6 |
 
-A whole-modulator cycle costs about 1.5 s of CPU in ngspice with the logic in
-co-simulation, nearly four times the 0.4 s that the CPU budget assumed, so CI
-takes well over its 30-minute aim and would not finish on a 2-core machine. The
-RC tune alone is about 440 cycles of every whole-modulator run. The pending list
-carries this as ci_time.
+The sum holds the 180-minute budget, so a 2-core machine needs about 75
+minutes of wall time, well inside the 120 minutes that CI may take but over
+its 30-minute aim. The planted faults rerun their rows in signoff's own copies
+of the project, which the sum does not reach (the trim fault draws and extracts integ1 again and reruns trim_step_max at four corners, and the layout fault reruns LVS, about 2 CPU minutes in all). A whole-modulator
+cycle costs 0.59 to 0.75 s of CPU at reltol = 1e-3 with the extracted integ1
+(the modulator runs of the same CI run); 2e-3 would save about 25% but stopped
+on its time step with the extracted netlist.

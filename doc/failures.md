@@ -187,3 +187,14 @@ at tt (0.82 us, during the supply ramp) and at ss_hot (3.4 us) at reltol = 2e-3,
 and at ss_hot also with a maximum step of 0.25 ns. At reltol = 1e-3 both runs
 complete. The bench now runs at 1e-3, which costs about 25% more CPU, and runs
 once more at 5e-4 if it still stops, saying so in its log.
+
+## Transistor SNDR fell by 3 dB with the extracted integ1
+
+sndr_tr read 58.38 dB with the schematic integ1 and 55.24 dB with the extracted
+one, beside 58.65 dB for the ideal loop on the same two records (signoff sim of
+sndr_tr at tt). The row of 54 dB still holds. The likely cause is Rg: each of
+its four 136.5 kohm units of rppd, 268.6 um long, puts about 36 fF on the nodes
+between them, which gives the resonator path an Elmore delay near 30 ns, or
+about 12 degrees at 1.155 MHz, and detunes the NTF zeros. This is not yet
+confirmed by a run. The fix is to draw Rg with less capacitance or to size the
+resonator for its delay, and the model must carry the delay in either case.
