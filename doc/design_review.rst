@@ -47,7 +47,7 @@ a later review of the same architecture.
      - serious
      - rc resets to 3, and every SNDR record and whole-modulator bench first
        runs the RC tune.
-     - sndr_tr, dc and power print the rc code they used.
+     - sndr_tr and the modulator bench print the rc code they used.
    * - DR5
      - With one charging direction a 20 mV comparator offset moves the
        crossing by 12%, about two bank codes.
@@ -72,7 +72,7 @@ a later review of the same architecture.
      - serious
      - Run 2 us and 100 cycles after the ramp, measure against 0.6 V, and
        require a dout density of 0.5 +/- 0.05 over the last 100 cycles.
-     - startup bench at every corner.
+     - The modulator bench at every corner (its start-up window is the one of FC4).
    * - DR8
      - One 2048-cycle record scatters by about +/-1.5 dB against a margin of
        1 to 1.5 dB.
@@ -85,8 +85,8 @@ a later review of the same architecture.
      - serious
      - Per sample only the benches that mismatch moves, trim by superposition,
        faults on short rows.
-     - CI prints its wall time. The README table gives each bench's runs and
-       CPU minutes.
+     - CI prints each bench's CPU minutes, their sum and its wall time. The
+       README table carries them.
    * - DR10
      - Bank switch parasitics drop beta from 0.82 to 0.67 and raise the load.
      - minor

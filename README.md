@@ -49,8 +49,8 @@ carry it.
 ## Results
 
 Figures come from `signoff run` of both configurations in the CI run of
-commit b4c57f6 in a clean clone (the commit after it only mends the build of a
-planted fault and the documents). Every modulator bench simulates the
+commit bc49e40 in a clean clone (an earlier CI run of b4c57f6, whose circuits
+and benches are the same, printed the same figures). Every modulator bench simulates the
 extracted integ1, and the blocks that are not drawn yet (integ2, quant, dac,
 bias, rcmeter) from their schematics, so signoff marks these rows "met on the
 schematic". "Worst" is over the four corners (tt, ss_cold, ss_hot, ff_cold)
@@ -240,24 +240,31 @@ pessimistic for the merged devices.
 
 CI prints the CPU minutes of every bench from the logs of signoff's runs (the
 `cpu_s` that each command bench prints for its own ngspice runs, and the
-analysis time that each plain deck prints at its end). The table is the CI run
-of commit b4c57f6 on 8 cores, whose whole run took 1,782 s of wall time.
+analysis time that each plain deck prints at its end). The table gives two CI
+runs of the same circuits and benches on 8 cores: b4c57f6 (1,782 s of wall
+time) and bc49e40 (2,775 s). The machine's speed differed by about 55%
+between them.
 
-| Configuration | Bench | Rows | Runs | CPU minutes |
-|---|---|---|---|---|
-| integ1 | loop1 | ota1_ugf, extracted layout | 4 | 0.3 |
-| taufbsd | offset | offset_untrimmed | 40 | 0.5 |
-| taufbsd | trim | trim_step_min, trim_step_max, trim_monotonic | 44 | 17.3 |
-| taufbsd | loop1, loop2 | ota1_*, ota2_* | 8 | 0.5 |
-| taufbsd | modulator | startup, dc_transfer, power, dc_trim_codes | 4 | 78.2 |
-| taufbsd | sndr_tr | sndr_transistor (two records in parallel) | 1 | 52.7 |
-| taufbsd | logic, reset | logic_bench, logic_reset | 2 | Icarus, not counted |
-| | | | | 149.6 |
+| Configuration | Bench | Rows | Runs | Modulator cycles | CPU minutes, b4c57f6 | CPU minutes, bc49e40 |
+|---|---|---|---|---|---|---|
+| integ1 | loop1 | ota1_ugf, extracted layout | 4 | | 0.3 | 0.6 |
+| taufbsd | offset | offset_untrimmed | 40 | | 0.5 | 1.0 |
+| taufbsd | trim | trim_step_min, trim_step_max, trim_monotonic | 44 | | 17.3 | 25.8 |
+| taufbsd | loop1, loop2 | ota1_*, ota2_* | 8 | | 0.5 | 0.8 |
+| taufbsd | modulator | startup, dc_transfer, power, dc_trim_codes | 4 | 7,379 | 78.2 | 124.0 |
+| taufbsd | sndr_tr | sndr_transistor (two records in parallel) | 1 | 5,176 | 52.7 | 80.4 |
+| taufbsd | logic, reset | logic_bench, logic_reset | 2 | | Icarus, not counted | Icarus, not counted |
+| | | | | 12,555 | 149.6 | 232.5 |
 
-The sum holds the 180-minute budget, so a 2-core machine needs about 75
-minutes of wall time, well inside the 120 minutes that CI may take but over
-its 30-minute aim. The planted faults rerun their rows in signoff's own copies
-of the project, which the sum does not reach (the trim fault draws and extracts integ1 again and reruns trim_step_max at four corners, and the layout fault reruns LVS, about 2 CPU minutes in all). A whole-modulator
-cycle costs 0.59 to 0.75 s of CPU at reltol = 1e-3 with the extracted integ1
-(the modulator runs of the same CI run); 2e-3 would save about 25% but stopped
-on its time step with the extracted netlist.
+Counted in cycles at the budget's 0.7 s each, the two modulator benches come
+to 146 CPU minutes, and the operating-point and AC benches add 19 to 28, so
+the check comes to 165 to 174 minutes, just inside the 180-minute budget. As
+measured, the faster run held the budget and the slower one did not. On a 2-core machine the faster run would take about 75
+minutes of wall time, inside the 120 minutes that CI may take but over its
+30-minute aim. The row ci_time stays on the pending list. The planted faults
+rerun their rows in signoff's own copies of the project, which the sum does
+not reach (the trim fault draws and extracts integ1 again and reruns
+trim_step_max at four corners, and the layout fault reruns LVS, about 2 CPU
+minutes in all). A whole-modulator cycle costs 0.59 to 0.75 s of CPU at reltol
+= 1e-3 with the extracted integ1 in the faster run; 2e-3 would save about 25%
+but stopped on its time step with the extracted netlist.
