@@ -2,8 +2,11 @@
 
 import os
 import re
+import subprocess
+import sys
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
+FAILURES = ("rror", "Unable to open", "mismatched XSPICE", "imestep too small")
 
 
 def defined_cells(path):
@@ -40,3 +43,31 @@ def link_logic(root, run_dir):
         link = os.path.join(run_dir, logic)
         if not os.path.lexists(link):
             os.symlink(os.path.join(root, "build", "rtl", logic), link)
+
+
+def start(run_dir, text):
+    """Write run.sp into run_dir and start ngspice on it, logging to run.log."""
+    os.makedirs(run_dir, exist_ok=True)
+    with open(os.path.join(run_dir, "run.sp"), "w") as handle:
+        handle.write(text)
+    log = open(os.path.join(run_dir, "run.log"), "w")
+    return log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+
+
+def start_linked(root, run_dir, text):
+    """start() for a deck that co-simulates the logic."""
+    os.makedirs(run_dir, exist_ok=True)
+    link_logic(root, run_dir)
+    return start(run_dir, text)
+
+
+def finish(name, run_dir, log, process):
+    """The run's log text, or None when ngspice failed."""
+    process.wait()
+    log.close()
+    with open(os.path.join(run_dir, "run.log")) as handle:
+        text = handle.read()
+    if process.returncode != 0 or any(word in text for word in FAILURES):
+        print(f"{name}: ngspice failed, see {run_dir}/run.log", file=sys.stderr)
+        return None
+    return text

@@ -2,17 +2,14 @@
 
 import os
 import resource
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from bench.deck import defined_cells, expand, link_logic  # noqa: E402
+from bench.deck import defined_cells, expand, finish, start, start_linked  # noqa: E402
 from meas import sinc2  # noqa: E402
 from meas.common import MeasurementError  # noqa: E402
-
-FAILURES = ("rror", "Unable to open", "mismatched XSPICE", "imestep too small")
 
 # With the extracted integ1, reltol = 2e-3 stopped with "timestep too small" at
 # tt and ss_hot, and 1e-3 did not. A run that still stops is run once more at
@@ -211,25 +208,6 @@ class Schedule:
             lines.append(f"rtb{k} tbs{k} tb{k} 1k")
             lines.append(f"ct{k} t{k} 0 2f")
         return "\n".join(lines) + "\n"
-
-
-def start(run_dir, text):
-    os.makedirs(run_dir, exist_ok=True)
-    with open(os.path.join(run_dir, "run.sp"), "w") as handle:
-        handle.write(text)
-    log = open(os.path.join(run_dir, "run.log"), "w")
-    return log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(name, run_dir, log, process):
-    process.wait()
-    log.close()
-    with open(os.path.join(run_dir, "run.log")) as handle:
-        text = handle.read()
-    if process.returncode != 0 or any(word in text for word in FAILURES):
-        print(f"modulator: the {name} run failed, see {run_dir}/run.log", file=sys.stderr)
-        return None
-    return text
 
 
 def trim_values(text):
@@ -466,12 +444,6 @@ def main():
 def stalled(run_dir):
     with open(os.path.join(run_dir, "run.log")) as handle:
         return "imestep too small" in handle.read()
-
-
-def start_linked(root, run_dir, deck):
-    os.makedirs(run_dir, exist_ok=True)
-    link_logic(root, run_dir)
-    return start(run_dir, deck)
 
 
 if __name__ == "__main__":

@@ -2,17 +2,15 @@
 
 import os
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from bench.deck import defined_cells, expand, link_logic  # noqa: E402
+from bench.deck import defined_cells, expand, finish, start_linked  # noqa: E402
 from design import loop  # noqa: E402
 from meas import sndr  # noqa: E402
 
 SETTLE = 540  # cycles: reset, RC tune, abort and 100 cycles of settling
 RECORD = 2048
-FAILURES = ("rror", "Unable to open", "mismatched XSPICE", "imestep too small")
 
 DECK = """sndr record at tone phase {phase} degrees
 .include {header}
@@ -59,30 +57,18 @@ def main():
     runs = []
     for phase in (0, 90):
         run_dir = os.path.join(folder, f"phase{phase}")
-        os.makedirs(run_dir, exist_ok=True)
-        with open(os.path.join(run_dir, "run.sp"), "w") as handle:
-            handle.write(DECK.format(phase=phase, header=os.environ["SIGNOFF_HEADER"],
-                                     netlist=os.environ["SIGNOFF_NETLIST"], fixture=expand(os.path.join(root, "bench", "modulator.inc"), root, provided),
-                                     stop=SETTLE + RECORD))
-        link_logic(root, run_dir)
-        log = open(os.path.join(run_dir, "run.log"), "w")
-        runs.append((phase, run_dir, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)))
-    failed = False
-    for phase, run_dir, log, process in runs:
-        process.wait()
-        log.close()
+        deck = DECK.format(phase=phase, header=os.environ["SIGNOFF_HEADER"],
+                           netlist=os.environ["SIGNOFF_NETLIST"], fixture=expand(os.path.join(root, "bench", "modulator.inc"), root, provided),
+                           stop=SETTLE + RECORD)
+        runs.append((phase, run_dir) + start_linked(root, run_dir, deck))
+    texts = {phase: finish(f"sndr_tr phase {phase}", run_dir, log, process) for phase, run_dir, log, process in runs}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
-    for phase, run_dir, log, process in runs:
-        with open(os.path.join(run_dir, "run.log")) as handle:
-            text = handle.read()
-        for line in text.splitlines():
+    for phase, text in texts.items():
+        for line in (text or "").splitlines():
             if line.startswith("rc code used"):
                 print(f"sndr_tr phase {phase}: {line}")
-        if process.returncode != 0 or any(word in text for word in FAILURES):
-            print(f"sndr_tr phase {phase}: ngspice failed, see {run_dir}/run.log", file=sys.stderr)
-            failed = True
-    if failed:
+    if any(text is None for text in texts.values()):
         return 1
 
     # the noiseless loop of the design NTF, same tone, phases and lengths
