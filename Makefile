@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 RECORDS := bench/records.toml
 CROSSED := bench/crossed.toml
 
-.PHONY: all rtl test signoff typical rcmeter cal-short trim-modes switch-ron quant cosim-demo crossed bias input-hd3 layout layout-png extract clean
+.PHONY: all rtl test signoff typical rcmeter cal-short trim-sweep trim-modes switch-ron quant cosim-demo crossed bias input-hd3 layout layout-png extract clean
 
 all: rtl
 
@@ -41,6 +41,10 @@ cal-short: rtl extract
 
 rcmeter: extract
 	signoff sim $(RECORDS) rcmeter --corner tt,ss_cold,ss_hot,ff_cold
+
+# every code by its own operating point, against the superposition of the trim bench
+trim-sweep: extract
+	signoff sim $(RECORDS) trim_sweep --corner tt,ss_cold,ss_hot,ff_cold
 
 trim-modes: extract
 	signoff sim $(RECORDS) trim_modes --corner tt,ss_cold,ss_hot,ff_cold

@@ -398,6 +398,7 @@ def main():
         release=schedule.release, abort=schedule.abort,
         stop=schedule.stop, half=vdd / 2, ibias=os.environ["SIGNOFF_IBIAS"])
     runs = [("modulator", run_dir) + start_linked(root, run_dir, deck.replace("{reltol}", str(RELTOL)))]
+    cycles = schedule.stop
 
     if with_trim:
         trim_dir = os.path.join(folder, "trim")
@@ -417,10 +418,12 @@ def main():
         print(f"modulator: the run stopped on its time step at reltol {RELTOL}, run again at {RELTOL_RETRY}")
         log, process = start(run_dir, deck.replace("{reltol}", str(RELTOL_RETRY)))
         texts["modulator"] = finish("modulator", run_dir, log, process)
+        cycles += schedule.stop
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
     print(f"cpu_s = {cpu:.1f}")
-    print(f"modulator: {schedule.stop} cycles, {cpu / schedule.stop:.3f} s of CPU a cycle over both runs")
+    print(f"cycles = {cycles}")
+    print(f"modulator: {cpu / cycles:.3f} s of CPU a cycle over all runs")
     if any(text is None for text in texts.values()):
         return 1
 

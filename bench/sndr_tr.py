@@ -64,6 +64,7 @@ def main():
     texts = {phase: finish(f"sndr_tr phase {phase}", run_dir, log, process) for phase, run_dir, log, process in runs}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"cycles = {len(runs) * (SETTLE + RECORD)}")
     for phase, text in texts.items():
         for line in (text or "").splitlines():
             if line.startswith("rc code used"):

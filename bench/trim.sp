@@ -58,51 +58,40 @@ rx2p x2p vcm 1k
 rx2n x2n vcm 1k
 
 .control
-shell rm -f trim_codes.txt
-let code = -32
+* Superposition: the groups steer fixed currents into virtual grounds that the
+* servo holds, so every code follows from code u = 0 and one operating point a
+* bit. Three more codes are run directly as a check of that.
+shell rm -f trim_ops.txt
 let failures = 0
-while code < 32
-  let u = code + 32
-  let bit0 = u - 2 * floor(u / 2)
-  let bit1 = floor(u / 2) - 2 * floor(u / 4)
-  let bit2 = floor(u / 4) - 2 * floor(u / 8)
-  let bit3 = floor(u / 8) - 2 * floor(u / 16)
-  let bit4 = floor(u / 16) - 2 * floor(u / 32)
-  let bit5 = floor(u / 32)
+foreach u 0 1 2 4 8 16 32 31 42 63
+  let bit0 = $u - 2 * floor($u / 2)
+  let bit1 = floor($u / 2) - 2 * floor($u / 4)
+  let bit2 = floor($u / 4) - 2 * floor($u / 8)
+  let bit3 = floor($u / 8) - 2 * floor($u / 16)
+  let bit4 = floor($u / 16) - 2 * floor($u / 32)
+  let bit5 = floor($u / 32)
   alter et0 gain = $&bit0
   alter et1 gain = $&bit1
   alter et2 gain = $&bit2
   alter et3 gain = $&bit3
   alter et4 gain = $&bit4
   alter et5 gain = $&bit5
-  set codev = $&code
   set failv = $&failures
   op
 
   * value the trim adds at the input, the negative of the crossing
   let value_mv = -(v(srcp) - v(srcn)) * 1000
   let residual = abs(v(x1p) - v(x1n))
-  let code = $codev
   let failures = $failv
   if residual > 1e-4
     let failures = failures + 1
   end
-  echo "$&code $&value_mv" >> trim_codes.txt
-  if code = -32
-    set lowest = $&value_mv
-  end
-  if code = 31
-    set highest = $&value_mv
-  end
-  let code = code + 1
+  echo "$u $&value_mv" >> trim_ops.txt
 end
 
-if failures = 0
-  let span = $highest - $lowest
-  echo "span_mv = $&span"
-else
+if failures > 0
   echo "trim: servo did not settle at $&failures codes"
-  shell rm -f trim_codes.txt
+  shell rm -f trim_ops.txt
 end
 * CPU of the whole run, for the CI summary
 rusage time

@@ -17,13 +17,32 @@ def make_run(root, bench, corner, log, command="ngspice -b run.sp"):
 def test_sums_decks_and_commands(tmp_path):
     make_run(tmp_path, "loop1", "tt", "x\nTotal analysis time (seconds) = 30\n")
     make_run(tmp_path, "loop1", "ss_hot", "Total analysis time (seconds) = 90\n")
-    folder = make_run(tmp_path, "modulator", "tt", "cpu_s = 600\nsettle_us = 1.2\n", "python3 bench/modulator.py")
+    folder = make_run(tmp_path, "modulator", "tt", "cpu_s = 600\ncycles = 1000\nsettle_us = 1.2\n", "python3 bench/modulator.py")
     (folder / "modulator").mkdir()
     (folder / "modulator" / "run.log").write_text("Total analysis time (seconds) = 590\n")
     benches = cpu_minutes.collect(str(tmp_path))
     assert benches["loop1"][0] == pytest.approx(120)
     assert benches["modulator"][0] == pytest.approx(600)
+    assert benches["modulator"][3] == 1000
+    assert benches["loop1"][3] == 0
     assert cpu_minutes.main([str(tmp_path)]) == 0
+
+
+def test_counts_cycles_not_seconds(tmp_path, capsys):
+    make_run(tmp_path, "loop1", "tt", "Total analysis time (seconds) = 120\n")
+    make_run(tmp_path, "modulator", "tt", "cpu_s = 300\ncycles = 6000\n", "python3 bench/modulator.py")
+    make_run(tmp_path, "modulator", "ss_hot", "cpu_s = 900\ncycles = 3000\n", "python3 bench/modulator.py")
+    assert cpu_minutes.main([str(tmp_path), "--budget", "200"]) == 0
+    out = capsys.readouterr().out
+    assert "measured on this machine" in out and "22.0 measured" in out
+    # 9000 cycles at 0.7 s plus 2 minutes of loop1
+    assert "0.7 s: 107.0 (budget 200)" in out
+
+
+def test_over_budget_fails(tmp_path):
+    make_run(tmp_path, "modulator", "tt", "cpu_s = 60\ncycles = 20000\n", "python3 bench/modulator.py")
+    assert cpu_minutes.main([str(tmp_path)]) == 1
+    assert cpu_minutes.main([str(tmp_path), "--budget", "240"]) == 0
 
 
 def test_ngspice_run_without_figure_fails(tmp_path):

@@ -125,7 +125,7 @@ def test_trim_steps(tmp_path, capsys, odd_code):
         level += 0.4 if code == odd_code else 0.65
     values[40] += 0.3  # one large step into code 8 and a small one out of it
     write_sweep(tmp_path, values)
-    assert trim.main(["trim", "--folder", str(tmp_path)]) == 0
+    assert trim.main(["trim", "--folder", str(tmp_path), "--sweep"]) == 0
     result = figures(capsys.readouterr().out)
     assert result["step_max_mv"] == pytest.approx(0.95)
     assert result["step_min_mv"] == pytest.approx(0.35)
@@ -135,22 +135,78 @@ def test_trim_non_monotonic_goes_negative(tmp_path, capsys):
     values = [0.65 * (code + 0.5) for code in range(-32, 32)]
     values[10], values[11] = values[11], values[10]
     write_sweep(tmp_path, values)
-    assert trim.main(["trim", "--folder", str(tmp_path)]) == 0
+    assert trim.main(["trim", "--folder", str(tmp_path), "--sweep"]) == 0
     assert figures(capsys.readouterr().out)["step_min_mv"] == pytest.approx(-0.65)
 
 
 def test_trim_in_offset_binary_order_fails(tmp_path):
     values = [0.65 * (code + 0.5) for code in range(-32, 32)]
     write_sweep(tmp_path, values, codes=list(range(0, 32)) + list(range(-32, 0)))
-    assert trim.main(["trim", "--folder", str(tmp_path)]) == 1
+    assert trim.main(["trim", "--folder", str(tmp_path), "--sweep"]) == 1
 
 
 def test_trim_missing_or_short_fails(tmp_path):
-    assert trim.main(["trim", "--folder", str(tmp_path)]) == 1
+    assert trim.main(["trim", "--folder", str(tmp_path), "--sweep"]) == 1
     write_sweep(tmp_path, [0.0] * 63, codes=range(-32, 31))
-    assert trim.main(["trim", "--folder", str(tmp_path)]) == 1
+    assert trim.main(["trim", "--folder", str(tmp_path), "--sweep"]) == 1
     with open(tmp_path / "trim_codes.txt", "w") as handle:
         handle.write("-32 x\n")
+    assert trim.main(["trim", "--folder", str(tmp_path), "--sweep"]) == 1
+
+
+def write_points(path, points):
+    with open(path / "trim_ops.txt", "w") as handle:
+        for u, value in points:
+            handle.write(f"{u} {value}\n")
+
+
+def group_values(shares, base=-20.0):
+    return [base + sum(shares[k] for k in range(6) if (u >> k) & 1) for u in range(64)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_superposition_known_steps(tmp_path, capsys, order):
+    shares = [0.65 * 2**k for k in range(6)]
+    shares[4] = 0.65 * 16 + 0.2  # group 16 large: step into code -16 and code 16 grows, 15 into 16 shrinks
+    values = group_values(shares)
+    points = [(u, values[u]) for u in (0, 1, 2, 4, 8, 16, 32, 31, 63)][::order]
+    write_points(tmp_path, points)
+    assert trim.main(["trim", "--folder", str(tmp_path)]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["step_max_mv"] == pytest.approx(0.85)
+    assert result["step_min_mv"] == pytest.approx(0.65 * 32 - 0.65 * 31 - 0.2)
+    assert result["range_mv"] == pytest.approx(0.65 * 63 + 0.2)
+    assert result["superposition_error_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trim_superposition_wrong_group_goes_negative(tmp_path, capsys):
+    shares = [0.65 * 2**k for k in range(6)]
+    shares[4] = -shares[4]
+    values = group_values(shares)
+    write_points(tmp_path, [(u, values[u]) for u in (0, 1, 2, 4, 8, 16, 32, 31)])
+    assert trim.main(["trim", "--folder", str(tmp_path)]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["step_min_mv"] == pytest.approx(-0.65 * 31)
+    assert result["step_max_mv"] == pytest.approx(0.65 * 33)
+
+
+def test_trim_superposition_miss_fails(tmp_path):
+    values = group_values([0.65 * 2**k for k in range(6)])
+    points = [(u, values[u]) for u in (0, 1, 2, 4, 8, 16, 32)] + [(31, values[31] + 0.1)]
+    write_points(tmp_path, points)
+    assert trim.main(["trim", "--folder", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("codes", [(0, 1, 2, 4, 8, 16, 32), (0, 1, 2, 4, 16, 32, 31), (0, 1, 2, 4, 8, 16, 32, 31, 31), (0, 1, 2, 4, 8, 16, 32, 64)])
+def test_trim_superposition_bad_points_fail(tmp_path, codes):
+    write_points(tmp_path, [(u, 0.65 * u) for u in codes])
+    assert trim.main(["trim", "--folder", str(tmp_path)]) == 1
+
+
+def test_trim_superposition_missing_or_garbled_fails(tmp_path):
+    assert trim.main(["trim", "--folder", str(tmp_path)]) == 1
+    with open(tmp_path / "trim_ops.txt", "w") as handle:
+        handle.write("0 -20.5\n1 x\n")
     assert trim.main(["trim", "--folder", str(tmp_path)]) == 1
 
 
