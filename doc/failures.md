@@ -192,9 +192,13 @@ once more at 5e-4 if it still stops, saying so in its log.
 
 sndr_tr read 58.38 dB with the schematic integ1 and 55.24 dB with the extracted
 one, beside 58.65 dB for the ideal loop on the same two records (signoff sim of
-sndr_tr at tt). The row of 54 dB still holds. The likely cause is Rg: each of
-its four 136.5 kohm units of rppd, 268.6 um long, puts about 36 fF on the nodes
-between them, which gives the resonator path an Elmore delay near 30 ns, or
-about 12 degrees at 1.155 MHz, and detunes the NTF zeros. This is not yet
-confirmed by a run. The fix is to draw Rg with less capacitance or to size the
-resonator for its delay, and the model must carry the delay in either case.
+sndr_tr at tt). The row of 54 dB still holds. We first suspected Rg, whose four
+long rppd units carry about 36 fF on each node between them. A scratch AC run
+at tt (not committed) compared the path from x2 through Rg with the path from
+the input through Rin into the same integrator. Rg lags by 13.7 ns on the
+extracted integ1 against 7.5 ns on the schematic, 6.2 degrees against 3.4 at
+1.25 MHz. A scratch behavioral run (the loop of design/loop.py with a
+first-order lag of 1.75 periods in the resonator path and both integrators'
+leak, four 16,384-cycle records, not committed) read within 0.5 dB of the ideal
+loop, so Rg does not explain 3 dB. The cause is still open and the row stays
+met.
