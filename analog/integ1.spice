@@ -27,26 +27,104 @@ xmrc2bp rc2b rc2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmrc2dn rc2d rc2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmrc2dp rc2d rc2b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* pin switches, open during calibration
-xmpinpn inp calshbb sp vss sg13_lv_nmos w=160u l=0.5u ng=16
-xmpinpp inp calshd sp vdd sg13_lv_pmos w=320u l=0.5u ng=32
-xmpinnn inn calshbb sn vss sg13_lv_nmos w=160u l=0.5u ng=16
-xmpinnp inn calshd sn vdd sg13_lv_pmos w=320u l=0.5u ng=32
+* Rin, Rdac1 and the calibration replicas are made of one 825 ohm unit strip.
+* The pin switch sits 3.5 units (Rb) from the virtual ground, where the swing
+* is a few tens of mV, so its on-resistance hardly moves with the input, and
+* Rb keeps its 8 pF off the virtual ground. The replica (8.6 units for Ra and
+* the 500 ohm source) joins the same node through an equal switch during
+* calibration, so both modes see 10 kohm to vcm.
 
-* Source replicas tie the outer end of Rin to vcm through the same switch
-* and 500 ohm, so the calibration sees the same 10 kohm as the conversion.
-xrrepp sp rp vss rppd w=4u l=7.44u b=0
-xmreppn rp calshd vcm vss sg13_lv_nmos w=160u l=0.5u ng=16
-xmreppp rp calshbb vcm vdd sg13_lv_pmos w=320u l=0.5u ng=32
-xrrepn sn rn vss rppd w=4u l=7.44u b=0
-xmrepnn rn calshd vcm vss sg13_lv_nmos w=160u l=0.5u ng=16
-xmrepnp rn calshbb vcm vdd sg13_lv_pmos w=320u l=0.5u ng=32
+* p side: Ra, pin switch, Rb
+xrap1 inp ap1 vss rppd w=2u l=6.115u b=0
+xrap2 ap1 ap2 vss rppd w=2u l=6.115u b=0
+xrap3 ap2 ap3 vss rppd w=2u l=6.115u b=0
+xrap4 ap3 ap4 vss rppd w=2u l=6.115u b=0
+xrap5 ap4 ap5 vss rppd w=2u l=6.115u b=0
+xrap6 ap5 ap6 vss rppd w=2u l=6.115u b=0
+xrap7 ap6 ap7 vss rppd w=2u l=6.115u b=0
+xrap8 ap7 sp vss rppd w=2u l=6.115u b=0
+xmpinpn sp calshbb hp vss sg13_lv_nmos w=400u l=0.5u ng=40
+xmpinpp sp calshd hp vdd sg13_lv_pmos w=800u l=0.5u ng=80
+xrbp1 hp bp1 vss rppd w=2u l=6.115u b=0
+xrbp2 bp1 bp2 vss rppd w=2u l=6.115u b=0
+xrbp3 bp2 bp3 vss rppd w=2u l=6.115u b=0
+xrbp4 bp3 vgp vss rppd w=2u l=6.115u b=0
+xrbp5 bp3 vgp vss rppd w=2u l=6.115u b=0
 
-* input resistors to their own side, DAC resistors crossed so the DAC subtracts
-xrinp sp vgp vss rppd w=1u l=36.6u b=0
-xrinn sn vgn vss rppd w=1u l=36.6u b=0
-xrdacp d1p vgn vss rppd w=1u l=38.26u b=0
-xrdacn d1n vgp vss rppd w=1u l=38.26u b=0
+* p side replica: 8 units, then 1 unit across 1.5 units
+xrrepp1 vcm qp1 vss rppd w=2u l=6.115u b=0
+xrrepp2 qp1 qp2 vss rppd w=2u l=6.115u b=0
+xrrepp3 qp2 qp3 vss rppd w=2u l=6.115u b=0
+xrrepp4 qp3 qp4 vss rppd w=2u l=6.115u b=0
+xrrepp5 qp4 qp5 vss rppd w=2u l=6.115u b=0
+xrrepp6 qp5 qp6 vss rppd w=2u l=6.115u b=0
+xrrepp7 qp6 qp7 vss rppd w=2u l=6.115u b=0
+xrrepp8 qp7 qp8 vss rppd w=2u l=6.115u b=0
+xrrepp9 qp8 rp vss rppd w=2u l=6.115u b=0
+xrrepp10 qp8 qp9 vss rppd w=2u l=6.115u b=0
+xrrepp11 qp9 rp vss rppd w=2u l=6.115u b=0
+xrrepp12 qp9 rp vss rppd w=2u l=6.115u b=0
+xmreppn rp calshd hp vss sg13_lv_nmos w=400u l=0.5u ng=40
+xmreppp rp calshbb hp vdd sg13_lv_pmos w=800u l=0.5u ng=80
+
+* n side: Ra, pin switch, Rb
+xran1 inn an1 vss rppd w=2u l=6.115u b=0
+xran2 an1 an2 vss rppd w=2u l=6.115u b=0
+xran3 an2 an3 vss rppd w=2u l=6.115u b=0
+xran4 an3 an4 vss rppd w=2u l=6.115u b=0
+xran5 an4 an5 vss rppd w=2u l=6.115u b=0
+xran6 an5 an6 vss rppd w=2u l=6.115u b=0
+xran7 an6 an7 vss rppd w=2u l=6.115u b=0
+xran8 an7 sn vss rppd w=2u l=6.115u b=0
+xmpinnn sn calshbb hn vss sg13_lv_nmos w=400u l=0.5u ng=40
+xmpinnp sn calshd hn vdd sg13_lv_pmos w=800u l=0.5u ng=80
+xrbn1 hn bn1 vss rppd w=2u l=6.115u b=0
+xrbn2 bn1 bn2 vss rppd w=2u l=6.115u b=0
+xrbn3 bn2 bn3 vss rppd w=2u l=6.115u b=0
+xrbn4 bn3 vgn vss rppd w=2u l=6.115u b=0
+xrbn5 bn3 vgn vss rppd w=2u l=6.115u b=0
+
+* n side replica: 8 units, then 1 unit across 1.5 units
+xrrepn1 vcm qn1 vss rppd w=2u l=6.115u b=0
+xrrepn2 qn1 qn2 vss rppd w=2u l=6.115u b=0
+xrrepn3 qn2 qn3 vss rppd w=2u l=6.115u b=0
+xrrepn4 qn3 qn4 vss rppd w=2u l=6.115u b=0
+xrrepn5 qn4 qn5 vss rppd w=2u l=6.115u b=0
+xrrepn6 qn5 qn6 vss rppd w=2u l=6.115u b=0
+xrrepn7 qn6 qn7 vss rppd w=2u l=6.115u b=0
+xrrepn8 qn7 qn8 vss rppd w=2u l=6.115u b=0
+xrrepn9 qn8 rn vss rppd w=2u l=6.115u b=0
+xrrepn10 qn8 qn9 vss rppd w=2u l=6.115u b=0
+xrrepn11 qn9 rn vss rppd w=2u l=6.115u b=0
+xrrepn12 qn9 rn vss rppd w=2u l=6.115u b=0
+xmrepnn rn calshd hn vss sg13_lv_nmos w=400u l=0.5u ng=40
+xmrepnp rn calshbb hn vdd sg13_lv_pmos w=800u l=0.5u ng=80
+
+* DAC resistors, 12 units, crossed so the DAC subtracts
+xrdacp1 d1p ep1 vss rppd w=2u l=6.115u b=0
+xrdacp2 ep1 ep2 vss rppd w=2u l=6.115u b=0
+xrdacp3 ep2 ep3 vss rppd w=2u l=6.115u b=0
+xrdacp4 ep3 ep4 vss rppd w=2u l=6.115u b=0
+xrdacp5 ep4 ep5 vss rppd w=2u l=6.115u b=0
+xrdacp6 ep5 ep6 vss rppd w=2u l=6.115u b=0
+xrdacp7 ep6 ep7 vss rppd w=2u l=6.115u b=0
+xrdacp8 ep7 ep8 vss rppd w=2u l=6.115u b=0
+xrdacp9 ep8 ep9 vss rppd w=2u l=6.115u b=0
+xrdacp10 ep9 ep10 vss rppd w=2u l=6.115u b=0
+xrdacp11 ep10 ep11 vss rppd w=2u l=6.115u b=0
+xrdacp12 ep11 vgn vss rppd w=2u l=6.115u b=0
+xrdacn1 d1n en1 vss rppd w=2u l=6.115u b=0
+xrdacn2 en1 en2 vss rppd w=2u l=6.115u b=0
+xrdacn3 en2 en3 vss rppd w=2u l=6.115u b=0
+xrdacn4 en3 en4 vss rppd w=2u l=6.115u b=0
+xrdacn5 en4 en5 vss rppd w=2u l=6.115u b=0
+xrdacn6 en5 en6 vss rppd w=2u l=6.115u b=0
+xrdacn7 en6 en7 vss rppd w=2u l=6.115u b=0
+xrdacn8 en7 en8 vss rppd w=2u l=6.115u b=0
+xrdacn9 en8 en9 vss rppd w=2u l=6.115u b=0
+xrdacn10 en9 en10 vss rppd w=2u l=6.115u b=0
+xrdacn11 en10 en11 vss rppd w=2u l=6.115u b=0
+xrdacn12 en11 vgp vss rppd w=2u l=6.115u b=0
 
 * Rg, 546 kohm a side from the second integrator, crossed like the DAC so the
 * feedback is negative. It sets g = (w0 T)^2 = 0.0032 with C1 and R21 C2, which

@@ -27,8 +27,8 @@ rsn srcn inn {rsrc}
 
 * Rdac1 closes the loop from x1 back to the virtual grounds, so the OTA
 * holds them as in conversion and x1 carries the current that reaches them.
-* The current through the source resistors also feeds the junctions of the
-* pin switches, which never reach the integrator, so it is not read.
+* The part that the pin switch capacitance takes at its node between Ra and
+* Rb never reaches the integrator, so x1 shows its distortion.
 * Rg comes from the second integrator's outputs, held here at vcm.
 rx2p x2p vcm 1k
 rx2n x2n vcm 1k

@@ -74,14 +74,15 @@ gbankd1 0 xsecond.cd1p test 0 0.1u
 gbankd2 0 xsecond.cd2p test 0 0.1u
 greset1 0 xfirst.vgp test 0 0.1u
 greset2 0 xsecond.vgp test 0 0.1u
-gpinp 0 xfirst.sp test 0 1u
-gpinn 0 xfirst.sn test 0 1u
-gshort 0 xfirst.rp test 0 1u
+gpinp 0 xfirst.sp test 0 10u
+gpinn 0 xfirst.sn test 0 10u
+gshort 0 xfirst.rp test 0 10u
 
 * An open bank node has no DC path but the switch leakage. rshunt lets the
 * operating point converge, and the node then sits at ground, where its
-* junction capacitance is largest.
-.options rshunt=1e12
+* junction capacitance is largest. A 10 ohm switch drops only 0.2 mV over
+* the sweep, so the tolerances are tightened.
+.options rshunt=1e12 reltol=1e-5 vntol=1e-9
 
 .control
 let ron = vector(14)
@@ -93,23 +94,24 @@ let node_high = 0
 let node_bank = 0
 let bank_offset = 1
 
-* conversion, inputs at full scale: pin switches at both ends of the swing
+* Conversion, inputs at full scale. The pin switch passes the test current
+* and the current of Ra, which comes in through the input pin.
 dc vtest -1 1 2
-let drop = v(xfirst.sp) - v(inp)
-let current = -i(vmeasp)
+let drop = v(xfirst.sp) - v(xfirst.hp)
+let current = 10u * v(test) + i(vmeasp)
 let ron[0] = (drop[1] - drop[0]) / (current[1] - current[0])
-let drop = v(xfirst.sn) - v(inn)
-let current = -i(vmeasn)
+let drop = v(xfirst.sn) - v(xfirst.hn)
+let current = 10u * v(test) + i(vmeasn)
 let ron[1] = (drop[1] - drop[0]) / (current[1] - current[0])
-let node_low = v(inp)[0]
-let node_high = v(inn)[0]
+let node_low = v(xfirst.sp)[0]
+let node_high = v(xfirst.sn)[0]
 
 * conversion, inputs at vcm: pin switch in the middle, banks and resets
 alter esrcp gain = 0
 alter esrcn gain = 0
 dc vtest -1 1 2
-let drop = v(xfirst.sp) - v(inp)
-let current = -i(vmeasp)
+let drop = v(xfirst.sp) - v(xfirst.hp)
+let current = 10u * v(test) + i(vmeasp)
 let ron[2] = (drop[1] - drop[0]) / (current[1] - current[0])
 let drop = v(xfirst.bk0p) - v(xfirst.vgp)
 let ron[3] = (drop[1] - drop[0]) / 0.2u
@@ -138,13 +140,14 @@ let ron[13] = (drop[1] - drop[0]) / (current[1] - current[0])
 let node_bank = v(xfirst.vgp)[0]
 let bank_offset = abs(node_bank - v(vcm)[0])
 
-* Calibration: short switch from the replica to vcm. The n side is left
-* without test current, so the vcm pin current is that of the p side alone.
+* Calibration: replica switch from the replica to Rb. The n side is left
+* without test current, so the change of the vcm pin current is that of
+* the p replica alone.
 alter ecalsh gain = 1
 alter gpinn gain = 0
 dc vtest -1 1 2
-let drop = v(xfirst.rp) - v(vcm1)
-let current = i(vvcm1)
+let drop = v(xfirst.rp) - v(xfirst.hp)
+let current = 10u * v(test) - i(vvcm1)
 let ron_short = (drop[1] - drop[0]) / (current[1] - current[0])
 
 * The switched node capacitance includes the switch junction and the wire
@@ -186,7 +189,7 @@ let rc_bank_ps = vecmax(rc_ps)
 
 print ron
 print cbank rc_ps
-echo "pin nodes at $&node_low V and $&node_high V, banks at $&node_bank V"
+echo "pin switch nodes at $&node_low V and $&node_high V, banks at $&node_bank V"
 if vecmin(ron) > 0 & ron_short > 0 & vecmin(cbank) > 1f & bank_offset < 0.02
   echo "ron_pin_low_ohm = $&ron_pin_low_ohm"
   echo "ron_pin_mid_ohm = $&ron_pin_mid_ohm"

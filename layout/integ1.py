@@ -343,7 +343,7 @@ class LoopNets(set):
         return net is not None and (net.startswith("xota_") or super().__contains__(net))
 
 
-CRITICAL = LoopNets({"vgp", "vgn", "x1p", "x1n", "x1fp", "x1fn", "cms1", "cmf1", "sp", "sn"})
+CRITICAL = LoopNets({"vgp", "vgn", "x1p", "x1n", "x1fp", "x1fn", "cms1", "cmf1"})
 
 BULK = {"n": "vss", "p": "vdd"}
 
@@ -490,25 +490,41 @@ def trim_grid(canvas, units):
     return out
 
 
+def natural(device):
+    return [int(part) if part.isdigit() else part for part in re.split(r"([0-9]+)", device["name"])]
+
+
 def passive_rows(canvas, kind, devices):
     """Resistors or capacitors grouped by size, equal sizes interleaved p/n."""
     sizes = {}
     for device in devices:
         key = (round(um(device["params"], "l"), 3), round(um(device["params"], "w"), 3))
         sizes.setdefault(key, []).append(device)
-    ordered = []
+    if kind != "r":
+        ordered = []
+        for key in sorted(sizes):
+            ordered += interleave(sorted(sizes[key], key=natural))
+        return wrap(kind, [make_item(canvas, d) for d in ordered])
+
+    # loop nets take the right end, nearest the spines
+    for device in devices:
+        a, b, bulk = device["nets"]
+        if a in CRITICAL and b not in CRITICAL:
+            device["nets"] = [b, a, bulk]
+
+    # Every row of unit strips has a dummy strip at both ends. Strips longer
+    # than half a row are stacked one a row, with a dummy row at each end.
+    rows = []
     for key in sorted(sizes):
-        group = interleave(sorted(sizes[key], key=lambda d: d["name"]))
-        if kind == "r":
-            group = [dummy(group[0], "vss")] + group + [dummy(group[-1], "vss")]
-        ordered += group
-    if kind == "r":
-        # loop nets take the right end, nearest the spines
-        for device in ordered:
-            a, b, bulk = device["nets"]
-            if a in CRITICAL and b not in CRITICAL:
-                device["nets"] = [b, a, bulk]
-    return wrap(kind, [make_item(canvas, d) for d in ordered])
+        group = interleave(sorted(sizes[key], key=natural))
+        end = make_item(canvas, dummy(group[0], "vss"))
+        if 2 * end.width > ROW_WIDTH:
+            rows += wrap(kind, [end] + [make_item(canvas, d) for d in group] + [end])
+            continue
+        inner = ROW_WIDTH - 2 * (end.width + DEVICE_GAP)
+        for row in wrap(kind, [make_item(canvas, d) for d in group], inner):
+            rows.append(Row(kind, [end] + row.items + [end]))
+    return rows
 
 
 def build_rows(canvas, devices):
