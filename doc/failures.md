@@ -202,3 +202,20 @@ first-order lag of 1.75 periods in the resonator path and both integrators'
 leak, four 16,384-cycle records, not committed) read within 0.5 dB of the ideal
 loop, so Rg does not explain 3 dB. The cause is still open and the row stays
 met.
+
+## Pin switch moved off the signal side of Rin
+
+The pin switches sat between the input pins and Rin. At ss devices, -30 C and
+1.08 V neither half of the transmission gate had much overdrive at the ends of
+the swing, so its resistance moved with the signal and HD3 reached -67 dBc
+against -70 dBc. A switch right at the virtual ground did not work either. A
+20/40 um gate spread Rtot by several percent over the corners (115 to 645
+ohm), and one wide enough for 30 ohm put about 3 pF on the virtual ground and
+cost loop1 its margin. We moved each switch to a node 3.5 resistor units (2.9
+kohm) from the virtual ground, where the swing is about 36 mV, and joined the
+10 kohm calibration replica to the same node. The switch is 2.5 times wider
+(10.7 ohm at tt, 26.8 ohm worst). HD3 now reads -76.9 dBc at ss_cold and -78.6
+dBc at the slow, cold, bcs crossing (input_hd3 and make crossed, extracted),
+and what is left comes from the switch capacitance at that node. Rb still
+costs loop1 about 3% of crossover on the extracted integ1 (509.0 MHz at
+ss_hot, against 524.1 MHz before).
