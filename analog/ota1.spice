@@ -13,10 +13,18 @@ xm1a n1a ip tail vss sg13_lv_nmos w=96u l=0.5u ng=16
 xm1b n1b in tail vss sg13_lv_nmos w=96u l=0.5u ng=16
 
 * first-stage loads, fixed and CMFB-controlled parts
-xm3fa n1a pb vdd vdd sg13_lv_pmos w=46u l=1u ng=10
-xm3fb n1b pb vdd vdd sg13_lv_pmos w=46u l=1u ng=10
+xm3fa n1a pb vdd vdd sg13_lv_pmos w=41u l=1u ng=10
+xm3fb n1b pb vdd vdd sg13_lv_pmos w=41u l=1u ng=10
 xm3ca n1a ncm vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1
 xm3cb n1b ncm vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1
+
+* The input pair sets most of the first-stage output conductance, and longer
+* channels barely help in this process. The cross-coupled pair cancels 62 to
+* 76% of it over the corners, which adds 8 to 12 dB of DC gain. Its 13 uA a
+* side is taken off the fixed loads so that the CMFB keeps its range. Keep it
+* well short of full cancellation, or the first stage latches.
+xm4a n1a n1b vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1
+xm4b n1b n1a vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1
 
 * Output stage. The sinks are sized for the second pole, which sets the
 * margin at ff_cold and rc code 0 (crossover near 1.2 GHz).
@@ -25,10 +33,10 @@ xm5b on n1b vdd vdd sg13_lv_pmos w=130u l=0.15u ng=13
 xm6a op ib vss vss sg13_lv_nmos w=160u l=0.5u ng=40
 xm6b on ib vss vss sg13_lv_nmos w=160u l=0.5u ng=40
 
-* Miller compensation. Cc and Rz trade the ss_hot crossover (576 MHz)
-* against the ff_cold margin (62 deg).
-xcca n1a za cap_cmim w=15.5u l=15.5u
-xccb n1b zb cap_cmim w=15.5u l=15.5u
+* Miller compensation. Cc and Rz trade the ss_hot crossover against the
+* margins at ff_cold and ss_cold.
+xcca n1a za cap_cmim w=16.3u l=16.3u
+xccb n1b zb cap_cmim w=16.3u l=16.3u
 xrza za op vss rppd w=2u l=4u b=0
 xrzb zb on vss rppd w=2u l=4u b=0
 
