@@ -576,7 +576,8 @@ def build_rows(canvas, devices):
     if "xota_xmtail" in names:
         ota_n = [d for d in ota_n if d["name"] != "xota_xmtail"] + split(names["xota_xmtail"], 2)
     for members, twins in ((ota_n, ("xota_xm6a", "xota_xm6b")), (ota_n, ("xota_xmc1", "xota_xmc2")),
-                           (ota_p, ("xota_xm5a", "xota_xm5b")), (ota_p, ("xota_xm3ca", "xota_xm3cb"))):
+                           (ota_p, ("xota_xm5a", "xota_xm5b")), (ota_p, ("xota_xm3ca", "xota_xm3cb")),
+                           (ota_p, ("xota_xm4a", "xota_xm4b"))):
         if all(name in names for name in twins):
             a_units, b_units = split(names[twins[0]], 2), split(names[twins[1]], 2)
             group = [a_units[0], b_units[0], b_units[1], a_units[1]] if len(a_units) == len(b_units) == 2 \

@@ -219,3 +219,30 @@ dBc at the slow, cold, bcs crossing (input_hd3 and make crossed, extracted),
 and what is left comes from the switch capacitance at that node. Rb still
 costs loop1 about 3% of crossover on the extracted integ1 (509.0 MHz at
 ss_hot, against 524.1 MHz before).
+
+## Quantizer register 166 to 168 ps after the falling edge
+
+The register missed its 150 ps budget at ss_cold, ss_hot and at ss with bcs
+passives (quant bench, schematic). The slave's PMOS pass gates waited for
+clki, two inverters after the clock, and the rising output had to overcome the
+keeper through a 3 um driver into the DAC buffers. The PMOS pass gates now take
+clk itself, the NMOS pass gates and the master's output inverters are twice as
+wide, the keeper is half its size and the drivers have 6 um PMOS. The register
+settles 106 ps after the edge at the slow corners and 71 ps at tt. The clock
+load grew from 27 to 39 fF, and the comparator's offset and kickback did not
+change (scratch register bench, ten mismatch seeds at tt).
+
+## ota1 DC gain of 42.6 to 48.3 dB
+
+The input pair sets about 88% of the first-stage output conductance, the
+sg13_lv NMOS gives an intrinsic gain of only 17 to 30 even at L = 2 um, and a
+cascode does not fit at 1.08 V. We added a cross-coupled PMOS pair (3/0.3 um)
+that cancels 62 to 76% of that conductance, took its 13 uA off the fixed loads
+and raised Cc from 15.5 to 16.3 um square. The gain is now 50.9 to 60.6 dB
+(scratch bench with the R21 and C1 loads, schematic) and the extracted loop1
+moved by less than 1.4 MHz and 1.1 degrees. The common-mode margin rose by 6
+degrees and the untrimmed offset sigma by about 0.5 mV. 60 dB at ss_hot would
+need a cascoded sink, which costs 3.6 degrees of margin that the loop does not
+have, so the budget stays missed at four corners. design/budgets.py puts the
+SNDR cost of even the old 42.6 dB at about 0.3 dB, and the modulator bench
+measures the DC error that the gain leaves.
