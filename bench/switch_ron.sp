@@ -53,6 +53,14 @@ rd2n d2n vcm 100
 rdcp dcp vcm 100
 rdcn dcn vcm 100
 
+* The pin switches are read with both virtual grounds held at vcm, as the
+* loop holds them in conversion, so the input current sets the switch nodes
+* where conversion puts them. The holds are opened for the other switches.
+vholdp holdp 0 {vcm}
+vholdn holdn 0 {vcm}
+rholdp holdp xfirst.vgp 1m
+rholdn holdn xfirst.vgn 1m
+
 xfirst inp inn d1p d1n x1p x1n x1fp x1fn cms1 cms1 calsh intrst rc0 rc1 rc2
 + t0 t1 t2 t3 t4 t5 vcm1 ib1 ibt vdd 0 x2p x2n integ1
 xsecond in2p in2n d2p d2n dcp dcn x2p x2n x2fp x2fn cms2 cms2 intrst rc0 rc1 rc2
@@ -94,25 +102,30 @@ let node_high = 0
 let node_bank = 0
 let bank_offset = 1
 
-* Conversion, inputs at full scale. The pin switch passes the test current
-* and the current of Ra, which comes in through the input pin.
-dc vtest -1 1 2
+* Conversion, inputs at full scale. The switch carries the current of Ra,
+* which comes in through the input pin, and its resistance is read as drop
+* over current there. An incremental reading would add I dR/dV of the
+* nonlinear gate.
+op
 let drop = v(xfirst.sp) - v(xfirst.hp)
-let current = 10u * v(test) + i(vmeasp)
-let ron[0] = (drop[1] - drop[0]) / (current[1] - current[0])
+let ron[0] = drop / i(vmeasp)
 let drop = v(xfirst.sn) - v(xfirst.hn)
-let current = 10u * v(test) + i(vmeasn)
-let ron[1] = (drop[1] - drop[0]) / (current[1] - current[0])
-let node_low = v(xfirst.sp)[0]
-let node_high = v(xfirst.sn)[0]
+let ron[1] = drop / i(vmeasn)
+let node_low = v(xfirst.hp)
+let node_high = v(xfirst.hn)
 
-* conversion, inputs at vcm: pin switch in the middle, banks and resets
+* conversion, inputs at vcm: pin switch in the middle, from the test current
 alter esrcp gain = 0
 alter esrcn gain = 0
 dc vtest -1 1 2
 let drop = v(xfirst.sp) - v(xfirst.hp)
 let current = 10u * v(test) + i(vmeasp)
 let ron[2] = (drop[1] - drop[0]) / (current[1] - current[0])
+
+* banks and resets, with the virtual grounds free
+alter rholdp = 1e12
+alter rholdn = 1e12
+dc vtest -1 1 2
 let drop = v(xfirst.bk0p) - v(xfirst.vgp)
 let ron[3] = (drop[1] - drop[0]) / 0.2u
 let drop = v(xfirst.bk1p) - v(xfirst.vgp)
