@@ -86,10 +86,10 @@ def scaled_coefficients():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ota1-gain-db", type=float, default=42.6, help="lowest ota1 DC gain measured")
+    parser.add_argument("--ota1-gain-db", type=float, default=50.9, help="lowest ota1 DC gain measured")
     parser.add_argument("--ota2-gain-db", type=float, default=40.0, help="ota2 DC gain")
-    parser.add_argument("--register-ps", type=float, default=168.0, help="register delay after the falling clock edge")
-    parser.add_argument("--bank-ps", type=float, default=153.0, help="bank switch Ron times its bank capacitance")
+    parser.add_argument("--register-ps", type=float, default=106.0, help="register delay after the falling clock edge")
+    parser.add_argument("--bank-ps", type=float, default=175.0, help="bank switch Ron times its bank capacitance")
     parser.add_argument("--records", type=int, default=8)
     parser.add_argument("--length", type=int, default=16384)
     args = parser.parse_args(argv)
