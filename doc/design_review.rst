@@ -218,8 +218,8 @@ a later review of the same architecture.
      - minor
      - A bench of the input network with a -6 dBFS 250 kHz tone, HD3 at most
        -70 dBc at that crossing.
-     - make input-hd3 and make crossed. HD3 misses at ss_cold and at the slow
-       and cold crossing, and stands on the pending list.
+     - make input-hd3 and make crossed. HD3 missed with the switch at the pin
+       (-67.0 dBc) and holds with the switch moved (table below).
    * - FC10
      - Two 400-cycle counts from different integrator states differ by up to
        5 mV, and rerunning the rcmeter transient per cal sample would cost 30
@@ -229,3 +229,60 @@ a later review of the same architecture.
        bench takes the replica's time constant and comparator offset from
        operating points and short AC runs.
      - *Not built yet:* the model and the cal bench (on the pending list).
+
+The pin switch was later moved off the signal side of Rin, which changes the
+input network of the plan. Each switch now sits between Ra (8 units of one
+825 ohm rppd strip) and Rb (3.5 units, 2.9 kohm), where the swing is about
+36 mV at -6 dBFS, and the 10 kohm calibration replica joins the same node
+through an equal switch. The change was reviewed in the same way, by working
+cases through the changed network on the extracted integ1.
+
+.. list-table:: Review of the moved pin switch
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PS0
+     - With the switch at the pin, at ss devices, bcs passives, 1.08 V and
+       -30 C its resistance followed the input (68 ohm), and the input network
+       gave -67.0 dBc of HD3 against -70 dBc.
+     - serious
+     - The switch moved to the Ra/Rb node, the replica to the same node. A
+       switch right at the virtual ground would load the loop1 feedback
+       factor or spread Rtot by several percent over the corners.
+     - make input-hd3 and make crossed (-76.9 dBc at ss_cold, -78.6 dBc at
+       the slow and cold crossing), trim_modes for DR6.
+   * - PS1
+     - The switch_ron bench read the pin switch incrementally while the test
+       current moved its node by 77 mV, so the gate's nonlinearity entered the
+       figure (2.9 ohm at one end at ss_cold). Read as drop over current at
+       the full-scale node, the switch is 31.9 ohm at ss_cold against the 30
+       ohm budget.
+     - minor
+     - The bench holds both virtual grounds at vcm and reads drop over current
+       at full scale. The switch is not widened, because more capacitance at
+       its node costs loop1 crossover. The cost is about 0.05% of gain and
+       the calibration replica has an equal switch.
+     - make switch-ron. The budget miss stands on the pending list.
+   * - PS2
+     - Rb does not keep the switch node's 7.75 pF off the virtual ground at
+       the loop1 crossover. The virtual ground sees 2.9 kohm to an AC ground
+       instead of 9.5 kohm, which costs about 10 MHz at ss_hot. The extracted
+       crossover reads 506.7 MHz against the 500 MHz row.
+     - minor
+     - None in the network. The margin is to be won back in ota1 and the
+       layout.
+     - signoff run of the drawn integ1 (ota1_ugf on the extracted netlist).
+   * - PS3
+     - The 2 um unit strip has about 4.2% end resistance with its own
+       temperature coefficient, so the rcmeter's long 1 um strip no longer
+       replicates it. The RC tracking drifts by -0.63% at ss_hot and +0.76% at
+       ff_cold.
+     - minor
+     - None. With the bank step the residual RC error is -3.1% to +3.5%,
+       inside the +/-4% that the loop tolerates.
+     - The modulator bench prints the RC error left at the chosen code.
