@@ -283,6 +283,8 @@ cases through the changed network on the extracted integ1.
        replicates it. The RC tracking drifts by -0.63% at ss_hot and +0.76% at
        ff_cold.
      - minor
-     - None. With the bank step the residual RC error is -3.1% to +3.5%,
-       inside the +/-4% that the loop tolerates.
+     - None. With the bank step the residual RC error is -3.1% to +3.5%. The
+       behavioral loop of design/loop.py with every time constant 4% off
+       either way reads 58.19 and 58.31 dB against 58.38 dB (eight 65,536-cycle
+       records, scratch run).
      - The modulator bench prints the RC error left at the chosen code.
