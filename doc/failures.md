@@ -200,8 +200,12 @@ extracted integ1 against 7.5 ns on the schematic, 6.2 degrees against 3.4 at
 1.25 MHz. A scratch behavioral run (the loop of design/loop.py with a
 first-order lag of 1.75 periods in the resonator path and both integrators'
 leak, four 16,384-cycle records, not committed) read within 0.5 dB of the ideal
-loop, so Rg does not explain 3 dB. The cause is still open and the row stays
-met.
+loop, so Rg does not explain 3 dB. Most of the loss is the simulator's. The
+same sndr_tr on the same extracted integ1 with reltol = 2.5e-4 instead of 1e-3
+read 57.51 dB (scratch copy of the bench, tt, 7,601 s of CPU for 5,176 cycles,
+1.47 s a cycle). The CI bench keeps 1e-3, because the tighter tolerance would
+cost about 125 CPU minutes, and its figure is therefore pessimistic by about
+2.3 dB on this netlist.
 
 ## Pin switch moved off the signal side of Rin
 
