@@ -138,18 +138,89 @@ xrgn2 rgn1 rgn2 vss rppd w=0.5u l=268.6u b=0
 xrgn3 rgn2 rgn3 vss rppd w=0.5u l=268.6u b=0
 xrgn4 rgn3 vgp vss rppd w=0.5u l=268.6u b=0
 
-* C1 banks, vgp to x1fn and vgn to x1fp
-xc1fp vgp x1fn cap_cmim w=32.33u l=32.33u
-xc1b0p bk0p x1fn cap_cmim w=9.105u l=9.105u
-xc1b1p bk1p x1fn cap_cmim w=12.898u l=12.898u
-xc1b2p bk2p x1fn cap_cmim w=18.263u l=18.263u
+* C1 banks from 63 fF units, vgp to x1fn and vgn to x1fp: the fixed part
+* 25 units and the bits 2, 4 and 8
+xc1fp1 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp2 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp3 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp4 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp5 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp6 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp7 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp8 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp9 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp10 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp11 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp12 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp13 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp14 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp15 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp16 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp17 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp18 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp19 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp20 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp21 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp22 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp23 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp24 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1fp25 vgp x1fn cap_cmim w=6.425u l=6.425u
+xc1b0p1 bk0p x1fn cap_cmim w=6.425u l=6.425u
+xc1b0p2 bk0p x1fn cap_cmim w=6.425u l=6.425u
+xc1b1p1 bk1p x1fn cap_cmim w=6.425u l=6.425u
+xc1b1p2 bk1p x1fn cap_cmim w=6.425u l=6.425u
+xc1b1p3 bk1p x1fn cap_cmim w=6.425u l=6.425u
+xc1b1p4 bk1p x1fn cap_cmim w=6.425u l=6.425u
+xc1b2p1 bk2p x1fn cap_cmim w=6.425u l=6.425u
+xc1b2p2 bk2p x1fn cap_cmim w=6.425u l=6.425u
+xc1b2p3 bk2p x1fn cap_cmim w=6.425u l=6.425u
+xc1b2p4 bk2p x1fn cap_cmim w=6.425u l=6.425u
+xc1b2p5 bk2p x1fn cap_cmim w=6.425u l=6.425u
+xc1b2p6 bk2p x1fn cap_cmim w=6.425u l=6.425u
+xc1b2p7 bk2p x1fn cap_cmim w=6.425u l=6.425u
+xc1b2p8 bk2p x1fn cap_cmim w=6.425u l=6.425u
+xc1fn1 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn2 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn3 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn4 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn5 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn6 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn7 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn8 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn9 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn10 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn11 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn12 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn13 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn14 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn15 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn16 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn17 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn18 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn19 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn20 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn21 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn22 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn23 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn24 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1fn25 vgn x1fp cap_cmim w=6.425u l=6.425u
+xc1b0n1 bk0n x1fp cap_cmim w=6.425u l=6.425u
+xc1b0n2 bk0n x1fp cap_cmim w=6.425u l=6.425u
+xc1b1n1 bk1n x1fp cap_cmim w=6.425u l=6.425u
+xc1b1n2 bk1n x1fp cap_cmim w=6.425u l=6.425u
+xc1b1n3 bk1n x1fp cap_cmim w=6.425u l=6.425u
+xc1b1n4 bk1n x1fp cap_cmim w=6.425u l=6.425u
+xc1b2n1 bk2n x1fp cap_cmim w=6.425u l=6.425u
+xc1b2n2 bk2n x1fp cap_cmim w=6.425u l=6.425u
+xc1b2n3 bk2n x1fp cap_cmim w=6.425u l=6.425u
+xc1b2n4 bk2n x1fp cap_cmim w=6.425u l=6.425u
+xc1b2n5 bk2n x1fp cap_cmim w=6.425u l=6.425u
+xc1b2n6 bk2n x1fp cap_cmim w=6.425u l=6.425u
+xc1b2n7 bk2n x1fp cap_cmim w=6.425u l=6.425u
+xc1b2n8 bk2n x1fp cap_cmim w=6.425u l=6.425u
 xmbk0p bk0p rc0d vgp vss sg13_lv_nmos w=25u l=0.5u ng=4
 xmbk1p bk1p rc1d vgp vss sg13_lv_nmos w=50u l=0.5u ng=8
 xmbk2p bk2p rc2d vgp vss sg13_lv_nmos w=100u l=0.5u ng=16
-xc1fn vgn x1fp cap_cmim w=32.33u l=32.33u
-xc1b0n bk0n x1fp cap_cmim w=9.105u l=9.105u
-xc1b1n bk1n x1fp cap_cmim w=12.898u l=12.898u
-xc1b2n bk2n x1fp cap_cmim w=18.263u l=18.263u
 xmbk0n bk0n rc0d vgn vss sg13_lv_nmos w=25u l=0.5u ng=4
 xmbk1n bk1n rc1d vgn vss sg13_lv_nmos w=50u l=0.5u ng=8
 xmbk2n bk2n rc2d vgn vss sg13_lv_nmos w=100u l=0.5u ng=16

@@ -27,18 +27,23 @@ xm4a n1a n1b vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1
 xm4b n1b n1a vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1
 
 * Output stage. The sinks are sized for the second pole, which sets the
-* margin at ff_cold and rc code 0 (crossover near 1.2 GHz).
+* margin at the cold corners and rc code 0 (crossover near 0.9 GHz).
 xm5a op n1a vdd vdd sg13_lv_pmos w=130u l=0.15u ng=13
 xm5b on n1b vdd vdd sg13_lv_pmos w=130u l=0.15u ng=13
 xm6a op ib vss vss sg13_lv_nmos w=160u l=0.5u ng=40
 xm6b on ib vss vss sg13_lv_nmos w=160u l=0.5u ng=40
 
 * Miller compensation. Cc and Rz trade the ss_hot crossover against the
-* margins at ff_cold and ss_cold.
-xcca n1a za cap_cmim w=16.3u l=16.3u
-xccb n1b zb cap_cmim w=16.3u l=16.3u
-xrza za op vss rppd w=2u l=4u b=0
-xrzb zb on vss rppd w=2u l=4u b=0
+* margins at ff_cold and ss_cold. The short NMOS across each Rz is nearly off
+* at 1.08 V and conducts at 1.32 V, so Rz falls at the fast, high-supply
+* corners, where the crossover is highest. No fixed Rz serves both ss_hot and
+* ff_cold with wcs passives.
+xcca n1a za cap_cmim w=17u l=17u
+xccb n1b zb cap_cmim w=17u l=17u
+xrza za op vss rppd w=2u l=4.7u b=0
+xrzb zb on vss rppd w=2u l=4.7u b=0
+xmza za vdd op vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmzb zb vdd on vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * common-mode sense
 xrsa op cms vss rppd w=0.5u l=96u b=0

@@ -343,7 +343,10 @@ class LoopNets(set):
         return net is not None and (net.startswith("xota_") or super().__contains__(net))
 
 
-CRITICAL = LoopNets({"vgp", "vgn", "x1p", "x1n", "x1fp", "x1fn", "cms1", "cmf1"})
+SIGNAL = {"vgp", "vgn", "x1p", "x1n", "x1fp", "x1fn"}
+
+CRITICAL = LoopNets({"vgp", "vgn", "x1p", "x1n", "x1fp", "x1fn", "cms1", "cmf1",
+                     "bk0p", "bk0n", "bk1p", "bk1n", "bk2p", "bk2n"})
 
 BULK = {"n": "vss", "p": "vdd"}
 
@@ -494,7 +497,7 @@ def natural(device):
     return [int(part) if part.isdigit() else part for part in re.split(r"([0-9]+)", device["name"])]
 
 
-def passive_rows(canvas, kind, devices):
+def passive_rows(canvas, kind, devices, late=None):
     """Resistors or capacitors grouped by size, equal sizes interleaved p/n."""
     sizes = {}
     for device in devices:
@@ -506,24 +509,100 @@ def passive_rows(canvas, kind, devices):
             ordered += interleave(sorted(sizes[key], key=natural))
         return wrap(kind, [make_item(canvas, d) for d in ordered])
 
-    # loop nets take the right end, nearest the spines
+    # loop nets take the right end, nearest the spines, and the signal nets
+    # win over the common-mode sense
     for device in devices:
         a, b, bulk = device["nets"]
-        if a in CRITICAL and b not in CRITICAL:
+        if a in CRITICAL and b not in CRITICAL or a in SIGNAL and b not in SIGNAL:
             device["nets"] = [b, a, bulk]
 
     # Every row of unit strips has a dummy strip at both ends. Strips longer
     # than half a row are stacked one a row, with a dummy row at each end.
+    # The groups, rows and strips that hold a late device go last (a late
+    # strip ends at the right), and long groups come before short ones.
+    def is_late(devices):
+        return late is not None and any(late(d) for d in devices)
+
     rows = []
-    for key in sorted(sizes):
-        group = interleave(sorted(sizes[key], key=natural))
+    for key in sorted(sizes, key=lambda key: (is_late(sizes[key]), -key[0], key) if late else key):
+        group = interleave(sorted(sizes[key], key=lambda d: (is_late([d]), natural(d))))
         end = make_item(canvas, dummy(group[0], "vss"))
         if 2 * end.width > ROW_WIDTH:
             rows += wrap(kind, [end] + [make_item(canvas, d) for d in group] + [end])
             continue
         inner = ROW_WIDTH - 2 * (end.width + DEVICE_GAP)
-        for row in wrap(kind, [make_item(canvas, d) for d in group], inner):
+        lines = wrap(kind, [make_item(canvas, d) for d in group], inner)
+        for row in sorted(lines, key=lambda row: is_late([item.device for item in row.items])):
             rows.append(Row(kind, [end] + row.items + [end]))
+    return rows
+
+
+# C1 banks in four rows, p n n p from the bottom. Each row holds one side
+# only, so its channels carry one virtual ground and one output, and the p and
+# n plate wires never run side by side. The bits sit in the middle of every
+# row to keep their plate wires short. The fixed part has 25 units a side,
+# which cannot be split into mirror pairs, so its rows hold 13 and 12 units
+# (p) and 14 and 11 (n), with one fixed and one bit-0 unit beside the centre.
+# Both sums of places still match for every group, and c1_places checks that.
+C1_ROWS = [
+    ("p", "f", "b0", None, ["b1", "b2", "b2"] + ["f"] * 6),
+    ("n", "f", "b0", "f", ["b1", "b2", "b2"] + ["f"] * 6),
+    ("n", None, "f", "b0", ["b1", "b2", "b2"] + ["f"] * 5 + [None]),
+    ("p", None, None, "b0", ["b1", "b2", "b2"] + ["f"] * 6),
+]
+
+
+def c1_group(device):
+    match = re.fullmatch(r"xc1(f|b[0-9])[pn][0-9]+", device["name"])
+    return match.group(1) if match else None
+
+
+def c1_places():
+    """Group and side of every place, row by row."""
+    grid = []
+    for side, centre, right, left, pairs in C1_ROWS:
+        middle = len(pairs)
+        places = [None] * (2 * middle + 3)
+        places[middle + 1] = centre
+        places[middle + 2] = right
+        places[middle] = left
+        for step, group in enumerate(pairs):
+            places[middle - 1 - step] = places[middle + 3 + step] = group
+        grid.append([(group, "a" if side == "p" else "b") if group else None for group in places])
+    sums = {}
+    for y, places in enumerate(grid):
+        for x, place in enumerate(places):
+            if place:
+                count, sum_x, sum_y = sums.get(place, (0, 0, 0))
+                sums[place] = (count + 1, sum_x + x, sum_y + y)
+    for group in {place[0] for place in sums}:
+        if sums.get((group, "a")) != sums.get((group, "b")):
+            raise ValueError(f"C1 group {group} is not common-centroid")
+    return grid
+
+
+def c1_rows(canvas, caps):
+    """Unit C1 capacitors, each group common-centroid between p and n."""
+    if not caps or any(c1_group(d) is None for d in caps):
+        return passive_rows(canvas, "c", caps)
+    units = {}
+    for device in sorted(caps, key=natural):
+        units.setdefault((c1_group(device), side_of(device["name"])), []).append(device)
+
+    def take(place):
+        if place is None:
+            return make_item(canvas, dummy(caps[0], "vss"))
+        if not units.get(place):
+            raise ValueError(f"C1 group {place[0]}{place[1]} has too few units for its places")
+        return make_item(canvas, units[place].pop(0))
+
+    rows = []
+    end = make_item(canvas, dummy(caps[0], "vss"))
+    for places in c1_places():
+        rows.append(Row("c", [end] + [take(place) for place in places] + [end]))
+    left = [name for name, members in units.items() if members]
+    if left:
+        raise ValueError(f"C1 units without a place: {left}")
     return rows
 
 
@@ -551,8 +630,11 @@ def build_rows(canvas, devices):
     rows = trim_grid(canvas, units) if units else []
     rows += mos_rows([d for d in rest if kind(d) == "n" and not touches_vg(d)], "n")
     rows += mos_rows([d for d in rest if kind(d) == "p" and not touches_vg(d)], "p")
-    rows += passive_rows(canvas, "r", [d for d in resistors if not d["name"].startswith("xota_")])
-    rows += passive_rows(canvas, "c", [d for d in caps if not d["name"].startswith("xota_")])
+    # Resistors that end on a virtual ground go next to C1 and the input pair,
+    # which keeps the virtual-ground spines short. Rg's last units are at the
+    # top of its block.
+    rows += passive_rows(canvas, "r", [d for d in resistors if not d["name"].startswith("xota_")], touches_vg)
+    rows += c1_rows(canvas, [d for d in caps if not d["name"].startswith("xota_")])
     rows += mos_rows([d for d in rest if kind(d) == "p" and touches_vg(d)], "p")
     rows += mos_rows([d for d in rest if kind(d) == "n" and touches_vg(d)], "n")
 
