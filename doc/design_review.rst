@@ -274,8 +274,10 @@ cases through the changed network on the extracted integ1.
        instead of 9.5 kohm, which costs about 10 MHz at ss_hot. The extracted
        crossover reads 506.7 MHz against the 500 MHz row.
      - minor
-     - None in the network. The margin is to be won back in ota1 and the
-       layout.
+     - None in the network. The margin was won back in the layout (one-side
+       C1 rows, virtual-ground resistors next to C1) and in ota1's
+       compensation, which gives 532.2 MHz at ss_hot with the common-centroid
+       C1.
      - signoff run of the drawn integ1 (ota1_ugf on the extracted netlist).
    * - PS3
      - The 2 um unit strip has about 4.2% end resistance with its own

@@ -250,3 +250,27 @@ need a cascoded sink, which costs 3.6 degrees of margin that the loop does not
 have, so the budget stays missed at four corners. design/budgets.py puts the
 SNDR cost of even the old 42.6 dB at about 0.3 dB, and the modulator bench
 measures the DC error that the gain leaves.
+
+## Unit C1 array cost 10% of loop1 crossover
+
+The common-centroid C1 drawn from 63 fF units put p and n units in every row,
+so each row's wiring channel ran vgp, vgn, x1fp and x1fn side by side across
+200 um. Extracted vgp rose from 92 to 220 fF and x1fp from 53 to 177 fF, with
+63 fF between vgp and vgn, and loop1 fell to 454.7 MHz at ss_hot. We now draw
+four one-side rows (p n n p), with the fixed units split 13/12 and 14/11 so
+that every group keeps its centroid, and the resistors that end on a virtual
+ground sit next to C1. This also removed a 226 um track that only vgn had.
+Wiring fell to 173 fF on vgp and 124 fF on x1fp, and loop1 reached 495.0 MHz
+(extracted, ss_hot). The rest came from ota1 (next note).
+
+## No fixed Rz met both ss_hot and ff_cold with wcs passives
+
+With the unit C1 array the extracted loop needed about 4% more crossover at
+ss_hot. Any rppd Rz and Cc that gave 525 MHz left the ff_cold_wcs crossing at
+rc code 0 with 53 to 54 degrees of margin (Rz 4.5 um and Cc 16.3 um gave 524.9
+MHz and 53.1 degrees). We placed a short NMOS (1/0.13 um, gate at vdd) across
+each Rz. It is nearly off at 1.08 V and brings Rz down by about 20% at ff_cold
+and 1.32 V. Rz is now 4.7 um and Cc 17 um square. loop1 reads 532.2 MHz at
+ss_hot, at least 56.3 degrees at every locked corner, at least 59.9 degrees at
+the crossings and at least 58.1 degrees in common mode (extracted). ss_cold at
+rc code 0 now limits the margin.
