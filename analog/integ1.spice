@@ -3,13 +3,18 @@
 .subckt integ1 inp inn d1p d1n x1p x1n x1fp x1fn cms1 cmf1 calsh intrst rc0 rc1 rc2
 + t0 t1 t2 t3 t4 t5 vcm ib1 ibt vdd vss x2p x2n
 
-* control buffers
-xmcalbn calshb calsh vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmcalbp calshb calsh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* Calibration short buffers. calshd and calshbb are driven side by side
+* from calsh rather than one after the other, so the n and p gates of the
+* pin and replica switches move together and their charges cancel. In
+* series they left about 160 fC on the virtual grounds at each edge.
+xmcalbn calshb calsh vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmcalbp calshb calsh vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xmcaldn calshd calshb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xmcaldp calshd calshb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
-xmcalbbn calshbb calshd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xmcalbbp calshbb calshd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xmcalbbn calshbb calsh vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmcalbbp calshbb calsh vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
+
+* other control buffers
 xmrstbn intrstb intrst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmrstbp intrstb intrst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmrstdn intrstd intrstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -32,7 +37,7 @@ xmrc2dp rc2d rc2b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * is a few tens of mV, so its on-resistance hardly moves with the input, and
 * Rb keeps its 8 pF off the virtual ground. The replica (8.6 units for Ra and
 * the 500 ohm source) joins the same node through an equal switch during
-* calibration, so both modes see 10 kohm to vcm.
+* calibration, so both modes see 10 kohm a side.
 
 * p side: Ra, pin switch, Rb
 xrap1 inp ap1 vss rppd w=2u l=6.115u b=0
@@ -52,7 +57,7 @@ xrbp4 bp3 vgp vss rppd w=2u l=6.115u b=0
 xrbp5 bp3 vgp vss rppd w=2u l=6.115u b=0
 
 * p side replica: 8 units, then 1 unit across 1.5 units
-xrrepp1 vcm qp1 vss rppd w=2u l=6.115u b=0
+xrrepp1 csh qp1 vss rppd w=2u l=6.115u b=0
 xrrepp2 qp1 qp2 vss rppd w=2u l=6.115u b=0
 xrrepp3 qp2 qp3 vss rppd w=2u l=6.115u b=0
 xrrepp4 qp3 qp4 vss rppd w=2u l=6.115u b=0
@@ -85,7 +90,7 @@ xrbn4 bn3 vgn vss rppd w=2u l=6.115u b=0
 xrbn5 bn3 vgn vss rppd w=2u l=6.115u b=0
 
 * n side replica: 8 units, then 1 unit across 1.5 units
-xrrepn1 vcm qn1 vss rppd w=2u l=6.115u b=0
+xrrepn1 csh qn1 vss rppd w=2u l=6.115u b=0
 xrrepn2 qn1 qn2 vss rppd w=2u l=6.115u b=0
 xrrepn3 qn2 qn3 vss rppd w=2u l=6.115u b=0
 xrrepn4 qn3 qn4 vss rppd w=2u l=6.115u b=0
@@ -99,6 +104,14 @@ xrrepn11 qn9 rn vss rppd w=2u l=6.115u b=0
 xrrepn12 qn9 rn vss rppd w=2u l=6.115u b=0
 xmrepnn rn calshd hn vss sg13_lv_nmos w=400u l=0.5u ng=40
 xmrepnp rn calshbb hn vdd sg13_lv_pmos w=800u l=0.5u ng=80
+
+* The two replicas meet at csh, not at vcm, because vcm is the CMFB
+* reference of both integrators. Tied to vcm, the replica switches' charge
+* and the virtual grounds' own common mode moved it by up to 26 mV during the
+* short. csh is held at vcm between calibrations, so the replicas join the
+* switch nodes without a charge step.
+xmcshn csh calshb vcm vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmcshp csh calshd vcm vdd sg13_lv_pmos w=2u l=0.5u ng=1
 
 * DAC resistors, 12 units, crossed so the DAC subtracts
 xrdacp1 d1p ep1 vss rppd w=2u l=6.115u b=0

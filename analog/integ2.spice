@@ -71,6 +71,15 @@ xmcd2n cd2n rc2d vgp vss sg13_lv_nmos w=6u l=0.5u ng=1
 xmrstp vgp intrstn x2fn vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xmrstn vgn intrstn x2fp vdd sg13_lv_pmos w=20u l=0.5u ng=4
 
+* Reset dummies, half a switch each with both ends on its virtual ground.
+* They turn on one gate delay after the reset opens and take back the
+* charge that the opening switch leaves on the virtual ground, which would
+* otherwise move the common mode of x2 by about 5 mV.
+xmdmgn dummygate intrstn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmdmgp dummygate intrstn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmdump vgp dummygate vgp vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xmdumn vgn dummygate vgn vdd sg13_lv_pmos w=10u l=0.5u ng=2
+
 * amplifier
 xota vgp vgn x2p x2n cms2 cmf2 vcm ib2 vdd vss ota2
 

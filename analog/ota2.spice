@@ -17,11 +17,15 @@ xmdiodeo nb nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xm1a n1a ip tail vss sg13_lv_nmos w=48u l=0.5u ng=8
 xm1b n1b in tail vss sg13_lv_nmos w=48u l=0.5u ng=8
 
-* first-stage loads, fixed and CMFB-controlled parts
-xm3fa n1a pb vdd vdd sg13_lv_pmos w=33u l=1u ng=6
-xm3fb n1b pb vdd vdd sg13_lv_pmos w=33u l=1u ng=6
-xm3ca n1a ncm vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1
-xm3cb n1b ncm vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1
+* First-stage loads, fixed and CMFB-controlled parts. The controlled part
+* carries about 40% of the load current, so the output common mode moves
+* about 40% less with the input common mode, which the reset steps by up
+* to 17 mV (the tail is near triode at 0.6 V). The larger sense capacitors
+* put back the common-mode margin.
+xm3fa n1a pb vdd vdd sg13_lv_pmos w=27u l=1u ng=4
+xm3fb n1b pb vdd vdd sg13_lv_pmos w=27u l=1u ng=4
+xm3ca n1a ncm vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+xm3cb n1b ncm vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
 
 * output stage
 xm5a op n1a vdd vdd sg13_lv_pmos w=60u l=0.15u ng=6
@@ -38,8 +42,8 @@ xrzb zb on vss rppd w=2u l=3u b=0
 * common-mode sense
 xrsa op cms vss rppd w=0.5u l=96u b=0
 xrsb on cms vss rppd w=0.5u l=96u b=0
-xcsa op cms cap_cmim w=4.5u l=4.5u
-xcsb on cms cap_cmim w=4.5u l=4.5u
+xcsa op cms cap_cmim w=9u l=9u
+xcsb on cms cap_cmim w=9u l=9u
 
 * CMFB amplifier
 xmc1 ncm cmf ctail vss sg13_lv_nmos w=8u l=0.5u ng=2
