@@ -12,11 +12,11 @@ integrator RC time constants to the clock.
 ```
               integ1 (drawn)                integ2                quant
  inp  500 ohm  ┌──────────────────────┐     ┌────────────────┐    ┌──────────────────┐
- ────/\/\───┬──┤ pin switch, Rin ─┐   │     │ R21 ─┐         │    │ StrongARM, clk ↑ │
+ ────/\/\───┬──┤ Ra, switch, Rb ──┐   │     │ R21 ─┐         │    │ StrongARM, clk ↑ │
  inn        │  │ Rdac1 ───────────┼─ ota1 ──┤ Rdac2┼─ ota2 ──┼─┬──┤ SR latch         ├──┬── dout
  ────/\/\───┤  │ trimdac (63 units)┘ C1 bank │ Cd ──┘  C2 bank │ │  │ register, clk ↓  │  │
             │  │ Rg ◄─────────────────────────────────────────────┘  └──────────────────┘  │
-            │  │ 500 ohm replicas to vcm    │                 │                          │
+            │  │ 10 kohm cal. replicas      │                 │                          │
                └──────▲───────────────┘     └──▲─────▲────────┘                          │
                       │ NRZ                     │     │ capacitive (half-cycle delay)      │
                       └───── dac: switches to vrefp / vrefn ◄───────────────────────────────┤
@@ -129,6 +129,30 @@ the register delay (150 ps), the bank switch Ron x C (30 ps) and the input
 network's HD3 (-70 dBc). The pin switch junctions on the signal side of Rin
 cause the distortion, and its fix is on the pending list with the other two.
 
+## Block budgets
+
+The plan gives each block a budget that the specification's rows rest on.
+Where a block misses its budget, we either mend it, show with a run that the
+miss costs nothing that a row can see, or list it in `signoff/pending`.
+`python3 design/budgets.py` runs the behavioral loop of design/loop.py with a
+finite gain in both integrators, the register delay on the DAC edge and a
+series resistance on the largest bank share (rc code 7), each alone and all
+together. With the worst measured figures as its defaults (50.9 dB, 106 ps,
+175 ps) it reads 58.42, 58.35, 58.23 and 58.50 dB against 58.38 dB for the
+ideal loop (eight 65,536-cycle records at spread phases with the estimated
+input noise, behavioral), so none of them costs a measurable share of SNDR.
+The same run with the figures before this round's mends (42.6 dB, 168 ps, 153
+ps) read 57.94 dB with all three.
+
+| Budget | Limit | Worst measured | Run | Status |
+|---|---|---|---|---|
+| Register delay after the falling clock edge | 150 ps | 106.3 ps at ss_cold | make quant, schematic | met |
+| ota1 DC gain | 60 dB | 50.9 dB at ss_hot (60.6 dB at ff_cold) | scratch bench with the R21 and C1 loads, schematic | missed, shown harmless by design/budgets.py and the dc_transfer row |
+| Bank switch Ron x bank C | 30 ps | 175 ps at ss_cold (38 ps at tt) | make switch-ron, extracted integ1 | missed, shown harmless by design/budgets.py |
+| Pin switch Ron | 30 ohm | 31.9 ohm at ss_cold | make switch-ron, extracted integ1 | missed, on the pending list |
+| Input network HD3 at -6 dBFS | -70 dBc | -76.9 dBc at ss_cold | make input-hd3, extracted integ1 | met |
+| Bias mirror ratio error | 2% | -0.72% | make bias, schematic | met |
+
 ## Recorded runs
 
 These runs are too long or too special for CI. Each is a make target that runs
@@ -141,12 +165,13 @@ input-hd3) and the schematic elsewhere.
 
 | Target | What it shows | Result |
 |---|---|---|
-| make trim-modes | Trim step in conversion and in calibration (review finding DR6) | Ratio of the two steps 99.998% at tt, 100.2% at ss_cold, 100.24% at ss_hot, 99.72% at ff_cold. The largest error a calibrated code carries into conversion is 0.053 mV |
-| make input-hd3 | HD3 of the input network at -6 dBFS and 250 kHz, read on x1 with the OTA holding the virtual grounds (FC9) | -84.5 dBc at tt, -68.5 at ss_cold, -84.1 at ss_hot, -86.2 at ff_cold, against -70 dBc |
-| make bias | Ratio error of every bias mirror at its real load (FC3) | Trim mirror -0.05 to -0.23%, OTA mirrors -0.30 to -0.72% |
-| make switch-ron | On-resistance of the pin, bank and reset switches | At tt: pin switch 40 ohm, bank Ron x C 39 ps, reset switch 2.2 kohm. The slow and cold crossing is in the table above |
-| make rcmeter | Crossing time of the rcmeter replica in both directions | 64.0 and 62.0 cycles at tt, 76.1 and 71.1 at ss_cold, 78.1 and 70.1 at ss_hot, 51.0 and 51.0 at ff_cold |
-| make quant | Comparator decision time at 1 mV and register delay | Decision 513 ps at tt to 871 ps at ss_cold. Register 110 ps at tt, 166 to 168 ps at ss_cold and ss_hot against a 150 ps budget |
+| make trim-modes | Trim step in conversion and in calibration (review finding DR6) | Ratio of the two steps 99.98% at tt, 100.18% at ss_cold, 100.21% at ss_hot, 99.70% at ff_cold. The largest error a calibrated code carries into conversion is 0.056 mV (run before the replicas met at their own node) |
+| make trim-sweep | Every trim code by its own operating point, against the superposition that the trim bench uses | Not run in this round. The trim bench itself checks three codes directly in every run (superposition error at most 0.0004 mV) |
+| make input-hd3 | HD3 of the input network at -6 dBFS and 250 kHz, read on x1 with the OTA holding the virtual grounds (FC9) | INPUT_HD3 |
+| make bias | Ratio error of every bias mirror at its real load (FC3) | Trim mirror -0.05 to -0.23%, OTA mirrors -0.30 to -0.72% (run of the previous round, block unchanged) |
+| make switch-ron | On-resistance of the pin, replica, bank and reset switches | Pin switch at full scale 12.5 ohm at tt, 31.9 ohm at ss_cold, 26.3 ohm at ss_hot, 6.1 ohm at ff_cold. Bank Ron x C 38 ps at tt, 175 ps at ss_cold. Reset switch 2.2 kohm at tt |
+| make rcmeter | Crossing time of the rcmeter replica in both directions | 64.0 and 62.0 cycles at tt, 76.1 and 71.1 at ss_cold, 78.1 and 70.1 at ss_hot, 51.0 and 51.0 at ff_cold (run of the previous round, block unchanged) |
+| make quant | Comparator decision time at 1 mV and register delay | Decision 513 ps at tt to 870 ps at ss_cold. Register 71.3 ps at tt, 106.3 ps at ss_cold, 105.9 ps at ss_hot, 51.0 ps at ff_cold |
 | make cal-short | Calibration on the transistor modulator at tt with a 10 mV offset injected at the virtual ground, 512 counted cycles a step | First cut only, not rerun on this circuit: the trim code went 0, -16, -8, -12, -14, -13, one step every 5 us, and cal_done rose at 32.9 us |
 
 ## Pins
@@ -195,7 +220,7 @@ pending list and its wall time.
 |---|---|
 | analog/ | One SPICE subcircuit a block. Leaves: integ1 (drawn, with ota1 and trimdac inside), ota2, strongarm, dac, bias. Parents: integ2, quant, rcmeter, taufbsd_core |
 | layout/ | integ1.py draws the first integrator with the kit's PCells, merge_devices.py merges the parallel fingers of its extracted netlist, render.py makes doc/integ1_layout.png (generated by `make layout-png`) |
-| design/ | loop.py, the loop coefficients and component values from the NTF |
+| design/ | loop.py, the loop coefficients and component values from the NTF, and budgets.py, the SNDR cost of the block budgets on the same behavioral loop |
 | rtl/ | taufbsd_cal.sv, the calibration logic |
 | bench/ | ngspice decks, the command benches of the modulator and the transistor SNDR, the CPU summary of CI, bench/records.toml for runs too long for CI and bench/crossed.toml for the crossed corners |
 | meas/ | Measurement scripts: loop gain and margins, trim steps, SNDR, sinc2 and ones density, harmonics |
@@ -213,25 +238,26 @@ from the schematics of integ1, ota1 and trimdac, places it with the kit's
 PCells and wires it on its own Metal3 channels and Metal4 spines, so a change
 of size needs only a rerun. Every port is labelled on Metal4, including the
 two loop breaks (x1p/x1n against x1fp/x1fn, cms1 against cmf1). The cell is
-295,460 um2, most of it the four Rg units of 268.6 um a side laid flat
+365,039 um2, most of it the four Rg units of 268.6 um a side laid flat
 (signoff/integ1.toml, extracted layout).
 
 | Part | How it is matched |
 |---|---|
 | Input pair | Common-centroid quad (ABBA over BAAB), 4 + 4 units of 4 fingers, dummies at both row ends |
-| First-stage loads, mirrors, CMFB pairs | ABBA, the tail in two adjacent halves |
+| First-stage loads, cross-coupled pair, mirrors, CMFB pairs | ABBA or adjacent twins, the tail in two adjacent halves |
 | Trim array | 95 equal PMOS units on a 10 x 10 grid with 25 dummies; every group but the single unit has its centroid at the centre |
-| Rin, Rdac1, replicas, Rg | p and n units interleaved, a dummy strip at both ends |
-| C1 banks | Side by side, not common-centroid (on the pending list) |
+| Ra, Rb, Rdac1, replicas | One 825 ohm rppd unit strip (2 x 6.115 um), p and n interleaved ABBA, a dummy strip at both ends of every row |
+| Rg | Four 136.5 kohm units a side, interleaved, one a row with dummy rows |
+| C1 | 63 fF cap_cmim units, 25 fixed and 2, 4 and 8 for the bank bits a side, in four one-side rows (p n n p) with every group's centroid at the array centre |
 
 signoff/integ1.toml judges DRC with the kit's deck, LVS, the capacitance-only
 extraction and the unity-gain frequency of the first loop on the extracted
-netlist. Magic extracts every finger as its own device (654 PSP transistors
-against 103 in the schematic, 5,524 fF of wiring), which would cost 1.66 s of
-CPU a modulator cycle. `make extract` therefore merges parallel fingers into m
-copies of one finger and drops shorted dummies, which gives 103 transistors,
+netlist. Magic extracts every finger as its own device (948 PSP transistors,
+7,286 fF of wiring), which would cost several times the CPU of the schematic a
+modulator cycle. `make extract` therefore merges parallel fingers into m
+copies of one finger and drops shorted dummies, which gives 109 transistors,
 keeps every parasitic capacitor and matches Magic's netlist within about 1e-9
-in current and capacitance (0.49 s a cycle at tt). signoff's pex check accepts
+in current and capacitance. signoff's pex check accepts
 it as the project's own extraction, and every modulator bench simulates it.
 Because m copies share one mismatch draw, mismatch on the merged netlist is
 pessimistic for the merged devices.
