@@ -105,29 +105,29 @@ budget that is missed, stands in `signoff/pending` with its reason.
 
 `make crossed` runs each block's shortest bench once at the crossings of the
 specification's ranges that the four locked corners do not reach. The figures
-below come from one run of it on the schematic (before integ1 was extracted
-into the benches). The offset column is the nominal circuit without mismatch.
+below come from one run of it on the circuit of this commit, with the
+extracted integ1 where the bench holds it (loop1, offset, trim, switch_ron,
+input_hd3). The offset row is the nominal circuit without mismatch.
 
 | Bench | ss, -30 C, 1.08 V, bcs passives | ff, 85 C, 1.08 V, wcs passives | ff, -30 C, 1.32 V, wcs passives |
 |---|---|---|---|
-| loop1: UGF, PM, CM PM | 735.5 MHz, 59.4 deg, 57.5 deg | 610.0 MHz, 74.1 deg, 69.0 deg | 840.3 MHz, 58.4 deg, 68.8 deg |
-| loop2: PM, CM PM | 74.1 deg, 50.3 deg | 78.0 deg, 61.7 deg | 80.5 deg, 58.6 deg |
+| loop1: UGF, PM, CM PM | 642.2 MHz, 59.9 deg, 58.1 deg | 571.6 MHz, 69.5 deg, 69.2 deg | 690.9 MHz, 61.3 deg, 67.1 deg |
+| loop2: PM, CM PM | 72.5 deg, 54.3 deg | 76.5 deg, 63.5 deg | 78.6 deg, 61.2 deg |
 | offset, nominal | 0.29 mV | 0.36 mV | 0.35 mV |
-| trim: smallest and largest step | 0.581, 0.587 mV | 0.716, 0.718 mV | 0.706, 0.708 mV |
-| quant: decision at 1 mV, register delay | 871 ps, 168 ps | 505 ps, 111 ps | 348 ps, 77 ps |
+| trim: smallest and largest step | 0.583, 0.589 mV | 0.712, 0.715 mV | 0.706, 0.708 mV |
+| quant: decision at 1 mV, register delay | 870 ps, 106 ps | 504 ps, 70 ps | 348 ps, 51 ps |
 | rcmeter: crossing up and down | 51.1, 50.1 cycles | 78.0, 75.0 cycles | 76.0, 76.0 cycles |
-| switch_ron: pin switch, bank Ron x C | 67.6 ohm, 153 ps | 39.2 ohm, 63 ps | 21.0 ohm, 19 ps |
-| input_hd3: HD3 at -6 dBFS, 250 kHz | -67.0 dBc | -82.3 dBc | -85.6 dBc |
+| switch_ron: pin switch, bank Ron x C | 31.9 ohm, 150 ps | 14.5 ohm, 67 ps | 6.1 ohm, 20 ps |
+| input_hd3: HD3 at -6 dBFS, 250 kHz | -78.6 dBc | -90.7 dBc | -87.7 dBc |
 
 Every block works at the three crossings, and every row of the specification
 that these benches carry holds there. The rcmeter crossings (50 to 78 cycles)
-lie within a cycle of those at the locked corners, and the tune then leaves at
-most half a bank step of RC error (-2.8 to +4%, from the counts and the
-logic's table). Three
-budgets of the plan are missed, at the slow and cold crossing as at ss_cold:
-the register delay (150 ps), the bank switch Ron x C (30 ps) and the input
-network's HD3 (-70 dBc). The pin switch junctions on the signal side of Rin
-cause the distortion, and its fix is on the pending list with the other two.
+lie within a cycle of those at the locked corners, so the tune leaves at most
+half a bank step of RC error. Two budgets of the plan are missed at the slow
+and cold crossing as at ss_cold: the pin switch Ron (30 ohm) and the bank
+switch Ron x C (30 ps). Both are in the table of block budgets below. The
+previous round's misses there (register delay 168 ps, input HD3 -67.0 dBc)
+are mended.
 
 ## Block budgets
 
