@@ -166,8 +166,8 @@ input-hd3) and the schematic elsewhere.
 | Target | What it shows | Result |
 |---|---|---|
 | make trim-modes | Trim step in conversion and in calibration (review finding DR6) | Ratio of the two steps 99.98% at tt, 100.18% at ss_cold, 100.21% at ss_hot, 99.70% at ff_cold. The largest error a calibrated code carries into conversion is 0.056 mV (run before the replicas met at their own node) |
-| make trim-sweep | Every trim code by its own operating point, against the superposition that the trim bench uses | Not run in this round. The trim bench itself checks three codes directly in every run (superposition error at most 0.0004 mV) |
-| make input-hd3 | HD3 of the input network at -6 dBFS and 250 kHz, read on x1 with the OTA holding the virtual grounds (FC9) | INPUT_HD3 |
+| make trim-sweep | Every trim code by its own operating point, against the superposition that the trim bench uses | Smallest and largest step 0.648 and 0.651 mV at tt, 0.699 and 0.706 at ss_cold, 0.709 and 0.715 at ss_hot, 0.589 and 0.591 at ff_cold, within 0.0002 mV of the superposition at every corner. The trim bench also checks three codes directly in every run |
+| make input-hd3 | HD3 of the input network at -6 dBFS and 250 kHz, read on x1 with the OTA holding the virtual grounds (FC9) | -87.6 dBc at tt, -76.9 at ss_cold, -85.4 at ss_hot, -89.4 at ff_cold, against -70 dBc |
 | make bias | Ratio error of every bias mirror at its real load (FC3) | Trim mirror -0.05 to -0.23%, OTA mirrors -0.30 to -0.72% (run of the previous round, block unchanged) |
 | make switch-ron | On-resistance of the pin, replica, bank and reset switches | Pin switch at full scale 12.5 ohm at tt, 31.9 ohm at ss_cold, 26.3 ohm at ss_hot, 6.1 ohm at ff_cold. Bank Ron x C 38 ps at tt, 175 ps at ss_cold. Reset switch 2.2 kohm at tt |
 | make rcmeter | Crossing time of the rcmeter replica in both directions | 64.0 and 62.0 cycles at tt, 76.1 and 71.1 at ss_cold, 78.1 and 70.1 at ss_hot, 51.0 and 51.0 at ff_cold (run of the previous round, block unchanged) |
