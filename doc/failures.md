@@ -274,3 +274,36 @@ and 1.32 V. Rz is now 4.7 um and Cc 17 um square. loop1 reads 532.2 MHz at
 ss_hot, at least 56.3 degrees at every locked corner, at least 59.9 degrees at
 the crossings and at least 58.1 degrees in common mode (extracted). ss_cold at
 rc code 0 now limits the margin.
+
+## Start-up: the calibration short moved vcm (third attempt)
+
+The replicas tied the input network to the on-chip vcm (10 kohm and 10 pF
+from the bias block), which is also the CMFB reference of both integrators.
+The replica switches' charge moved vcm by -26 mV at calsh rise and -17 mV at
+the abort, and during the short the virtual grounds' common mode pulled it,
+so both CMFBs passed every step to x1 and x2 (scratch modulator deck, tt and
+ss_hot). The replicas now meet at their own node csh, so the short ties the
+two sides to each other, and calshd and calshbb are driven side by side so the
+n and p charges cancel (162 fC on the virtual grounds became under 20 fC). On
+the earlier input network this read 0.54 us at tt and 0.52 us at ff_cold
+(modulator bench, extracted integ1). For the moved pin switch we added a small
+gate that holds csh at vcm between calibrations. That gate undid the fix. At
+the abort the replica switches leave about 150 fC on csh, the gate passes it
+to vcm (+15 mV at tt, +5 mV at ff_cold), both common modes follow, and
+start-up reads 3.60 us at tt and 3.50 us at ff_cold (review run of the
+modulator deck, extracted integ1). A normal calibration end drops calsh the
+same way, so cal_done rises about 20 cycles before the common modes are
+within 5 mV. The next step is to leave csh floating, so that the charge the
+switches leave at opening is taken back at the next close. This was the third
+recorded attempt, and the row stays on the pending list.
+
+## Second integrator reset stepped x2 by 5 mV
+
+When the PMOS reset switches of integ2 open they leave charge on its virtual
+grounds, which raised their common mode by 25 mV, and ota2 passed about a
+fifth of any input common-mode step to its outputs (+5.1 mV on x2 at ss_hot,
+scratch modulator deck). Half-size dummies now turn on just after the
+switches open and take the charge back, and ota2's CMFB-controlled load
+carries about 40% of the first-stage current, with larger sense capacitors.
+ota2 now passes 0.09 to 0.16 of an input common-mode step, and loop2 keeps
+74.6 to 76.6 degrees and a common-mode margin of 56.4 to 59.6 degrees.
