@@ -290,3 +290,37 @@ cases through the changed network on the extracted integ1.
        either way reads 58.19 and 58.31 dB against 58.38 dB (eight 65,536-cycle
        records, scratch run).
      - The modulator bench prints the RC error left at the chosen code.
+
+The calibration short was changed next. The two 10 kohm replicas meet at
+their own node csh instead of vcm, with a small gate that holds csh at vcm
+between calibrations, and the calsh buffers drive both halves of every short
+switch side by side. The change was reviewed on the extracted integ1 with the
+modulator deck.
+
+.. list-table:: Review of the calibration short
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CS1
+     - At the abort the replica switches leave about 150 fC on csh, and the
+       gate that holds csh passes it to vcm, which peaks 15.3 mV high at tt
+       and 5.3 mV at ff_cold. Both common modes follow, and start-up reads
+       3.60 us at tt and 3.50 us at ff_cold.
+     - serious
+     - Not made yet. csh left floating would take the charge back at the
+       next close.
+     - The modulator bench at every corner. The row stays on the pending
+       list.
+   * - CS2
+     - A normal calibration ends by dropping calsh in the same way, so
+       cal_done rises 16 cycles later while the common modes are still 12 to
+       16 mV off at tt.
+     - minor
+     - Goes with CS1.
+     - Not covered yet. The cal bench of the model will read the common
+       modes at cal_done.
