@@ -49,57 +49,56 @@ carry it.
 ## Results
 
 Figures come from `signoff run` of both configurations in the CI run of
-commit bc49e40 in a clean clone (an earlier CI run of b4c57f6, whose circuits
-and benches are the same, printed the same figures). Every modulator bench simulates the
-extracted integ1, and the blocks that are not drawn yet (integ2, quant, dac,
-bias, rcmeter) from their schematics, so signoff marks these rows "met on the
+commit ad073e8 in a clean clone. Every modulator bench simulates the extracted
+integ1, and the blocks that are not drawn yet (integ2, quant, dac, bias,
+rcmeter) from their schematics, so signoff marks these rows "met on the
 schematic". "Worst" is over the four corners (tt, ss_cold, ss_hot, ff_cold)
 and, where the row has them, ten fixed-seed mismatch samples.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Untrimmed offset | <= 15 mV | 3.57 mV | ss_cold, sample 7 | extracted integ1 | met |
-| Trim step, smallest | >= 0.5 mV | 0.585 mV | ff_cold | extracted integ1 | met |
-| Trim step, largest | <= 0.8 mV | 0.720 mV | ss_hot | extracted integ1 | met |
-| Trim monotonic (smallest step, samples) | >= 0 mV | 0.533 mV | ff_cold, sample 4 | extracted integ1 | met |
-| First loop unity-gain frequency | >= 500 MHz | 524.1 MHz | ss_hot | extracted integ1, both configurations | met |
-| First loop phase margin | >= 55 deg | 56.6 deg | ff_cold | extracted integ1 | met |
-| First OTA common-mode margin | >= 45 deg | 53.3 deg | ff_cold | extracted integ1 | met |
-| Second loop phase margin | >= 55 deg | 75.9 deg | ff_cold | schematic integ2 | met |
-| Second OTA common-mode margin | >= 45 deg | 53.8 deg | ss_hot | schematic integ2 | met |
-| Transistor SNDR, two pooled records | >= 54 dB | 55.24 dB (ideal NTF on the same records 58.65 dB) | tt | whole modulator with the logic, RC code 3 from the tune | met |
-| Start-up after a 1 us ramp | <= 2 us | 3.61 us | ff_cold | whole modulator with the logic | missed |
-| DC error across full scale (-0.75, 0, +0.75 FS) | <= 10 mV | 9.52 mV | ff_cold, -0.75 FS | whole modulator with the logic | met |
+| Untrimmed offset | <= 15 mV | 4.73 mV | ss_cold, sample 6 | extracted integ1 | met |
+| Trim step, smallest | >= 0.5 mV | 0.589 mV | ff_cold | extracted integ1 | met |
+| Trim step, largest | <= 0.8 mV | 0.715 mV | ss_hot | extracted integ1 | met |
+| Trim monotonic (smallest step, samples) | >= 0 mV | 0.531 mV | ff_cold, sample 10 | extracted integ1 | met |
+| First loop unity-gain frequency | >= 500 MHz | 532.3 MHz | ss_hot | extracted integ1, both configurations | met |
+| First loop phase margin | >= 55 deg | 56.3 deg | ss_cold | extracted integ1 | met |
+| First OTA common-mode margin | >= 45 deg | 59.1 deg | ff_cold | extracted integ1 | met |
+| Second loop phase margin | >= 55 deg | 74.6 deg | ff_cold | schematic integ2 | met |
+| Second OTA common-mode margin | >= 45 deg | 56.4 deg | ff_cold | schematic integ2 | met |
+| Transistor SNDR, two pooled records | >= 54 dB | 59.0 dB (ideal NTF on the same records 58.65 dB) | tt | whole modulator with the logic, RC code 3 from the tune | met |
+| Start-up after a 1 us ramp | <= 2 us | 3.67 us | ss_hot | whole modulator with the logic | missed, third attempt |
+| DC error across full scale (-0.75, 0, +0.75 FS) | <= 10 mV | 7.32 mV | ff_cold | whole modulator with the logic | met |
 | DC error at trim codes -32, 0, 31 | <= 10 mV | 0.48 mV | tt | whole modulator against T(c) of integ1 | met |
-| Power at 1.2 V, 27 C | <= 6 mW | 3.72 mW | tt | whole modulator with the logic | met |
+| Power at 1.2 V, 27 C | <= 6 mW | 3.73 mW | tt | whole modulator with the logic | met |
 | Logic bench failures | 0 | 0 | | Icarus, around a behavioral stand-in of the modulator | met |
 | Unknown outputs after reset | 0 | 0 | | Icarus | met |
 | Offset after trim | <= 0.8 mV | | | model | not built yet |
 | Calibration time | <= 450 us | 392.8 us in the logic bench | | Icarus; the row needs the model | not built yet |
 | Model SNDR | >= 54 dB | | | model | not built yet |
-| Model agreement | <= 10 mV | +0.25 FS density 0.6225 on transistors at every corner but ss_cold (0.625) | | model | not built yet |
+| Model agreement | <= 10 mV | +0.25 FS density 0.625 on transistors at every corner | | model | not built yet |
 | Flow routing violations, setup and hold slack | 0, >= 0 ns | | | stock flow | not built yet |
 
 signoff/integ1.toml ends SIGNOFF PASS: DRC clean with the kit's deck, LVS
 matched, the extraction accepted and the unity-gain frequency met on the
-extracted netlist (524.1 MHz at ss_hot), and the planted layout fault caught
+extracted netlist (532.3 MHz at ss_hot), and the planted layout fault caught
 by LVS.
 
 The modulator run at each corner tunes the RC on the transistor rcmeter while
 it starts up. The tune picked code 3 at tt (counts 64, 63, 64, 63), 1 at
-ss_cold (76, 75, 76, 75), 0 at ss_hot (78, 76, 77, 76) and 7 at ff_cold (51
-four times), which leaves an RC error of 0.0, +3.6, -2.5 and +1.0%. The dc
-error is a gain error of 1.5 to 2.5% at +/-0.75 of full scale, with the
-zero-input read within 0.25 mV. About 1% of it is the resonator's own DC gain
-error (above), and the rest comes from resistor ratios, switch on-resistance,
-DAC edges and the DC gain of ota1 (see the pending list). The start-up row
-misses because the calibration short that follows the finished RC tune pulls
-both common modes down by 23 to 47 mV, well after both have settled (within
-5 mV 0.37 to 0.49 us after the ramp, schematic run of the same bench). The
-transistor SNDR lost about 3 dB when the extracted integ1 replaced the
-schematic (58.38 dB), most likely through the capacitance of the long Rg
-units (doc/failures.md). Every unmet or not yet built row, and every block
-budget that is missed, stands in `signoff/pending` with its reason.
+ss_cold, 0 at ss_hot and 7 at ff_cold, which leaves an RC error of 0.0, +3.6,
+-2.5 and +1.0%. The dc error is a gain error at +/-0.75 of full scale, 3.4 to
+7.3 mV over the corners (9.5 mV in the previous round), of which about 1% of
+the input is the resonator's own DC gain error (above). The start-up row
+misses at every corner (3.62 us at tt, 3.66 at ss_cold, 3.67 at ss_hot, 2.20
+at ff_cold). The calibration short no longer moves vcm while it is on, but the
+gate that holds the replicas' midpoint at vcm between calibrations passes the
+switches' charge to vcm at the abort (doc/failures.md). The transistor SNDR
+reads 59.0 dB against 55.24 dB in the previous round. Most of that round's
+loss was the simulator's tolerance (doc/failures.md), and this round's
+circuit reads close to the ideal loop at CI's tolerance.
+Every unmet or not yet built row, and every block budget that is missed,
+stands in `signoff/pending` with its reason.
 
 ## Crossed corners
 
@@ -266,31 +265,32 @@ pessimistic for the merged devices.
 
 CI prints the CPU minutes of every bench from the logs of signoff's runs (the
 `cpu_s` that each command bench prints for its own ngspice runs, and the
-analysis time that each plain deck prints at its end). The table gives two CI
-runs of the same circuits and benches on 8 cores: b4c57f6 (1,782 s of wall
-time) and bc49e40 (2,775 s). The machine's speed differed by about 55%
-between them.
+analysis time that each plain deck prints at its end), and the budget's count,
+in which every transistor modulator cycle counts 0.7 s whatever the machine's
+speed. The table gives the CI run of ad073e8 on 8 cores (3,187 s of wall
+time).
 
-| Configuration | Bench | Rows | Runs | Modulator cycles | CPU minutes, b4c57f6 | CPU minutes, bc49e40 |
+| Configuration | Bench | Rows | Runs | Modulator cycles | CPU minutes, measured | CPU minutes, counted |
 |---|---|---|---|---|---|---|
-| integ1 | loop1 | ota1_ugf, extracted layout | 4 | | 0.3 | 0.6 |
-| taufbsd | offset | offset_untrimmed | 40 | | 0.5 | 1.0 |
-| taufbsd | trim | trim_step_min, trim_step_max, trim_monotonic | 44 | | 17.3 | 25.8 |
-| taufbsd | loop1, loop2 | ota1_*, ota2_* | 8 | | 0.5 | 0.8 |
-| taufbsd | modulator | startup, dc_transfer, power, dc_trim_codes | 4 | 7,379 | 78.2 | 124.0 |
-| taufbsd | sndr_tr | sndr_transistor (two records in parallel) | 1 | 5,176 | 52.7 | 80.4 |
-| taufbsd | logic, reset | logic_bench, logic_reset | 2 | | Icarus, not counted | Icarus, not counted |
-| | | | | 12,555 | 149.6 | 232.5 |
+| integ1 | loop1 | ota1_ugf, extracted layout | 4 | | 0.3 | 0.3 |
+| taufbsd | offset | offset_untrimmed | 40 | | 0.8 | 0.8 |
+| taufbsd | trim | trim_step_min, trim_step_max, trim_monotonic | 44 | | 5.3 | 5.3 |
+| taufbsd | loop1, loop2 | ota1_*, ota2_* | 8 | | 1.1 | 1.1 |
+| taufbsd | modulator | startup, dc_transfer, power, dc_trim_codes | 4 | 7,379 | 143.2 | 86.1 |
+| taufbsd | sndr_tr | sndr_transistor (two records in parallel) | 1 | 5,176 | 100.4 | 60.4 |
+| taufbsd | logic, reset | logic_bench, logic_reset | 2 | | Icarus, not counted | |
+| | | | | 12,555 | 251.1 | 154.0 |
 
-Counted in cycles at the budget's 0.7 s each, the two modulator benches come
-to 146 CPU minutes, and the operating-point and AC benches add 19 to 28, so
-the check comes to 165 to 174 minutes, just inside the 180-minute budget. As
-measured, the faster run held the budget and the slower one did not. On a 2-core machine the faster run would take about 75
-minutes of wall time, inside the 120 minutes that CI may take but over its
-30-minute aim. The row ci_time stays on the pending list. The planted faults
-rerun their rows in signoff's own copies of the project, which the sum does
-not reach (the trim fault draws and extracts integ1 again and reruns
-trim_step_max at four corners, and the layout fault reruns LVS, about 2 CPU
-minutes in all). A whole-modulator cycle costs 0.59 to 0.75 s of CPU at reltol
-= 1e-3 with the extracted integ1 in the faster run; 2e-3 would save about 25%
-but stopped on its time step with the extracted netlist.
+The trim bench now takes every code from seven operating points by
+superposition, with three codes run directly as a check in every run
+(superposition error at most 0.0004 mV), which cut it from 17 to 26 minutes to
+5. Counted in cycles the check is 154 CPU minutes, inside the 180-minute
+budget. Measured, it took 251 minutes, because a modulator cycle cost 1.16 to
+1.20 s on this machine in this run (0.59 to 0.75 s in earlier runs of a
+smaller netlist, and about 15% more with this round's unit-strip input
+network, scratch runs of 300 cycles). On a 2-core machine that would be about
+126 minutes of wall time, over the 120 minutes that CI may take, so the row
+ci_time stays on the pending list. The planted faults rerun their rows in
+signoff's own copies of the project, which the sum does not reach (the trim
+fault draws and extracts integ1 again and reruns the trim rows at four
+corners, and the layout fault reruns LVS).
