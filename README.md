@@ -283,7 +283,7 @@ time).
 
 The trim bench now takes every code from seven operating points by
 superposition, with three codes run directly as a check in every run
-(superposition error at most 0.0004 mV), which cut it from 17 to 26 minutes to
+(superposition error at most 0.0004 mV), which cut it from 17 to 26 CPU minutes to
 5. Counted in cycles the check is 154 CPU minutes, inside the 180-minute
 budget. Measured, it took 251 minutes, because a modulator cycle cost 1.16 to
 1.20 s on this machine in this run (0.59 to 0.75 s in earlier runs of a

@@ -205,7 +205,9 @@ same sndr_tr on the same extracted integ1 with reltol = 2.5e-4 instead of 1e-3
 read 57.51 dB (scratch copy of the bench, tt, 7,601 s of CPU for 5,176 cycles,
 1.47 s a cycle). The CI bench keeps 1e-3, because the tighter tolerance would
 cost about 125 CPU minutes, and its figure is therefore pessimistic by about
-2.3 dB on this netlist.
+2.3 dB on this netlist. The next round's circuit (more ota1 gain, moved pin
+switch, common-centroid C1) read 59.0 dB at 1e-3 in the CI run of ad073e8,
+beside 58.65 dB for the ideal loop on the same records.
 
 ## Pin switch moved off the signal side of Rin
 
@@ -291,7 +293,8 @@ gate that holds csh at vcm between calibrations. That gate undid the fix. At
 the abort the replica switches leave about 150 fC on csh, the gate passes it
 to vcm (+15 mV at tt, +5 mV at ff_cold), both common modes follow, and
 start-up reads 3.60 us at tt and 3.50 us at ff_cold (review run of the
-modulator deck, extracted integ1). A normal calibration end drops calsh the
+modulator deck, extracted integ1), and 3.62, 3.66, 3.67 and 2.20 us at tt,
+ss_cold, ss_hot and ff_cold in the CI run of ad073e8. A normal calibration end drops calsh the
 same way, so cal_done rises about 20 cycles before the common modes are
 within 5 mV. The next step is to leave csh floating, so that the charge the
 switches leave at opening is taken back at the next close. This was the third
