@@ -147,7 +147,7 @@ ps) read 57.94 dB with all three.
 |---|---|---|---|---|
 | Register delay after the falling clock edge | 150 ps | 106.3 ps at ss_cold | make quant, schematic | met |
 | ota1 DC gain | 60 dB | 50.9 dB at ss_hot (60.6 dB at ff_cold) | scratch bench with the R21 and C1 loads, schematic | missed, shown harmless by design/budgets.py and the dc_transfer row |
-| Bank switch Ron x bank C | 30 ps | 175 ps at ss_cold (38 ps at tt) | make switch-ron, extracted integ1 | missed, shown harmless by design/budgets.py |
+| Bank switch Ron x bank C | 30 ps | 175 ps at ss_cold (40 ps at tt) | make switch-ron, extracted integ1 | missed, shown harmless by design/budgets.py |
 | Pin switch Ron | 30 ohm | 31.9 ohm at ss_cold | make switch-ron, extracted integ1 | missed, on the pending list |
 | Input network HD3 at -6 dBFS | -70 dBc | -76.9 dBc at ss_cold | make input-hd3, extracted integ1 | met |
 | Bias mirror ratio error | 2% | -0.72% | make bias, schematic | met |
@@ -168,7 +168,7 @@ input-hd3) and the schematic elsewhere.
 | make trim-sweep | Every trim code by its own operating point, against the superposition that the trim bench uses | Smallest and largest step 0.648 and 0.651 mV at tt, 0.699 and 0.706 at ss_cold, 0.709 and 0.715 at ss_hot, 0.589 and 0.591 at ff_cold, within 0.0002 mV of the superposition at every corner. The trim bench also checks three codes directly in every run |
 | make input-hd3 | HD3 of the input network at -6 dBFS and 250 kHz, read on x1 with the OTA holding the virtual grounds (FC9) | -87.6 dBc at tt, -76.9 at ss_cold, -85.4 at ss_hot, -89.4 at ff_cold, against -70 dBc |
 | make bias | Ratio error of every bias mirror at its real load (FC3) | Trim mirror -0.05 to -0.23%, OTA mirrors -0.30 to -0.72% (run of the previous round, block unchanged) |
-| make switch-ron | On-resistance of the pin, replica, bank and reset switches | Pin switch at full scale 12.5 ohm at tt, 31.9 ohm at ss_cold, 26.3 ohm at ss_hot, 6.1 ohm at ff_cold. Bank Ron x C 38 ps at tt, 175 ps at ss_cold. Reset switch 2.2 kohm at tt |
+| make switch-ron | On-resistance of the pin, replica, bank and reset switches | Pin switch at full scale 12.5 ohm at tt, 31.9 ohm at ss_cold, 26.3 ohm at ss_hot, 6.1 ohm at ff_cold. Bank Ron x C 40 ps at tt, 175 ps at ss_cold. Reset switch 2.2 kohm at tt |
 | make rcmeter | Crossing time of the rcmeter replica in both directions | 64.0 and 62.0 cycles at tt, 76.1 and 71.1 at ss_cold, 78.1 and 70.1 at ss_hot, 51.0 and 51.0 at ff_cold (run of the previous round, block unchanged) |
 | make quant | Comparator decision time at 1 mV and register delay | Decision 513 ps at tt to 870 ps at ss_cold. Register 71.3 ps at tt, 106.3 ps at ss_cold, 105.9 ps at ss_hot, 51.0 ps at ff_cold |
 | make cal-short | Calibration on the transistor modulator at tt with a 10 mV offset injected at the virtual ground, 512 counted cycles a step | First cut only, not rerun on this circuit: the trim code went 0, -16, -8, -12, -14, -13, one step every 5 us, and cal_done rose at 32.9 us |
