@@ -48,8 +48,9 @@ xrap5 ap4 ap5 vss rppd w=2u l=6.115u b=0
 xrap6 ap5 ap6 vss rppd w=2u l=6.115u b=0
 xrap7 ap6 ap7 vss rppd w=2u l=6.115u b=0
 xrap8 ap7 sp vss rppd w=2u l=6.115u b=0
-xmpinpn sp calshbb hp vss sg13_lv_nmos w=400u l=0.5u ng=40
-xmpinpp sp calshd hp vdd sg13_lv_pmos w=800u l=0.5u ng=80
+* 450/900 um for 30 ohm at full scale at ss, 1.08 V and -30 C
+xmpinpn sp calshbb hp vss sg13_lv_nmos w=450u l=0.5u ng=45
+xmpinpp sp calshd hp vdd sg13_lv_pmos w=900u l=0.5u ng=90
 xrbp1 hp bp1 vss rppd w=2u l=6.115u b=0
 xrbp2 bp1 bp2 vss rppd w=2u l=6.115u b=0
 xrbp3 bp2 bp3 vss rppd w=2u l=6.115u b=0
@@ -69,8 +70,8 @@ xrrepp9 qp8 rp vss rppd w=2u l=6.115u b=0
 xrrepp10 qp8 qp9 vss rppd w=2u l=6.115u b=0
 xrrepp11 qp9 rp vss rppd w=2u l=6.115u b=0
 xrrepp12 qp9 rp vss rppd w=2u l=6.115u b=0
-xmreppn rp calshd hp vss sg13_lv_nmos w=400u l=0.5u ng=40
-xmreppp rp calshbb hp vdd sg13_lv_pmos w=800u l=0.5u ng=80
+xmreppn rp calshd hp vss sg13_lv_nmos w=450u l=0.5u ng=45
+xmreppp rp calshbb hp vdd sg13_lv_pmos w=900u l=0.5u ng=90
 
 * n side: Ra, pin switch, Rb
 xran1 inn an1 vss rppd w=2u l=6.115u b=0
@@ -81,8 +82,8 @@ xran5 an4 an5 vss rppd w=2u l=6.115u b=0
 xran6 an5 an6 vss rppd w=2u l=6.115u b=0
 xran7 an6 an7 vss rppd w=2u l=6.115u b=0
 xran8 an7 sn vss rppd w=2u l=6.115u b=0
-xmpinnn sn calshbb hn vss sg13_lv_nmos w=400u l=0.5u ng=40
-xmpinnp sn calshd hn vdd sg13_lv_pmos w=800u l=0.5u ng=80
+xmpinnn sn calshbb hn vss sg13_lv_nmos w=450u l=0.5u ng=45
+xmpinnp sn calshd hn vdd sg13_lv_pmos w=900u l=0.5u ng=90
 xrbn1 hn bn1 vss rppd w=2u l=6.115u b=0
 xrbn2 bn1 bn2 vss rppd w=2u l=6.115u b=0
 xrbn3 bn2 bn3 vss rppd w=2u l=6.115u b=0
@@ -102,8 +103,8 @@ xrrepn9 qn8 rn vss rppd w=2u l=6.115u b=0
 xrrepn10 qn8 qn9 vss rppd w=2u l=6.115u b=0
 xrrepn11 qn9 rn vss rppd w=2u l=6.115u b=0
 xrrepn12 qn9 rn vss rppd w=2u l=6.115u b=0
-xmrepnn rn calshd hn vss sg13_lv_nmos w=400u l=0.5u ng=40
-xmrepnp rn calshbb hn vdd sg13_lv_pmos w=800u l=0.5u ng=80
+xmrepnn rn calshd hn vss sg13_lv_nmos w=450u l=0.5u ng=45
+xmrepnp rn calshbb hn vdd sg13_lv_pmos w=900u l=0.5u ng=90
 
 * The two replicas meet at csh, not at vcm, because vcm is the CMFB
 * reference of both integrators. Tied to vcm, the replica switches' charge

@@ -264,10 +264,10 @@ cases through the changed network on the extracted integ1.
        ohm budget.
      - minor
      - The bench holds both virtual grounds at vcm and reads drop over current
-       at full scale. The switch is not widened, because more capacitance at
-       its node costs loop1 crossover. The cost is about 0.05% of gain and
-       the calibration replica has an equal switch.
-     - make switch-ron. The budget miss stands on the pending list.
+       at full scale. The pin switch and its replica twin were widened to
+       450/900 um, which reads 28.3 ohm at ss_cold and left the extracted
+       loop1 figures unchanged.
+     - make switch-ron, and loop1 on the extracted integ1.
    * - PS2
      - Rb does not keep the switch node's 7.75 pF off the virtual ground at
        the loop1 crossover. The virtual ground sees 2.9 kohm to an AC ground

@@ -116,17 +116,20 @@ input_hd3). The offset row is the nominal circuit without mismatch.
 | trim: smallest and largest step | 0.583, 0.589 mV | 0.712, 0.715 mV | 0.706, 0.708 mV |
 | quant: decision at 1 mV, register delay | 870 ps, 106 ps | 504 ps, 70 ps | 348 ps, 51 ps |
 | rcmeter: crossing up and down | 51.1, 50.1 cycles | 78.0, 75.0 cycles | 76.0, 76.0 cycles |
-| switch_ron: pin switch, bank Ron x C | 31.9 ohm, 150 ps | 14.5 ohm, 67 ps | 6.1 ohm, 20 ps |
-| input_hd3: HD3 at -6 dBFS, 250 kHz | -78.6 dBc | -90.7 dBc | -87.7 dBc |
+| switch_ron: pin switch, bank Ron x C | 28.3 ohm, 150 ps | 14.5 ohm, 67 ps | 6.1 ohm, 20 ps |
+| input_hd3: HD3 at -6 dBFS, 250 kHz | -77.6 dBc | -90.7 dBc | -87.7 dBc |
 
 Every block works at the three crossings, and every row of the specification
 that these benches carry holds there. The rcmeter crossings (50 to 78 cycles)
 lie within a cycle of those at the locked corners, so the tune leaves at most
-half a bank step of RC error. Two budgets of the plan are missed at the slow
-and cold crossing as at ss_cold: the pin switch Ron (30 ohm) and the bank
-switch Ron x C (30 ps). Both are in the table of block budgets below. The
-previous round's misses there (register delay 168 ps, input HD3 -67.0 dBc)
-are mended.
+half a bank step of RC error. One budget of the plan is missed at the slow and
+cold crossing as at ss_cold, the bank switch Ron x C (30 ps), and it is shown
+harmless in the table of block budgets below. The earlier misses there
+(register delay 168 ps, input HD3 -67.0 dBc, pin switch 31.9 ohm) are mended.
+The pin switch and HD3 figures of the slow and cold column come from a rerun
+of switch_ron and input_hd3 after the pin switch was widened to 450/900 um
+(`signoff sim bench/crossed.toml`, extracted integ1). The other cells are
+from the `make crossed` run before that change, which touched no other block.
 
 ## Block budgets
 
@@ -148,8 +151,8 @@ ps) read 57.94 dB with all three.
 | Register delay after the falling clock edge | 150 ps | 106.3 ps at ss_cold | make quant, schematic | met |
 | ota1 DC gain | 60 dB | 50.9 dB at ss_hot (60.6 dB at ff_cold) | scratch bench with the R21 and C1 loads, schematic | missed, shown harmless by design/budgets.py and the dc_transfer row |
 | Bank switch Ron x bank C | 30 ps | 175 ps at ss_cold (40 ps at tt) | make switch-ron, extracted integ1 | missed, shown harmless by design/budgets.py |
-| Pin switch Ron | 30 ohm | 31.9 ohm at ss_cold | make switch-ron, extracted integ1 | missed, on the pending list |
-| Input network HD3 at -6 dBFS | -70 dBc | -76.9 dBc at ss_cold | make input-hd3, extracted integ1 | met |
+| Pin switch Ron | 30 ohm | 28.3 ohm at ss_cold and at the slow, cold, bcs crossing | make switch-ron, extracted integ1 | met |
+| Input network HD3 at -6 dBFS | -70 dBc | -75.9 dBc at ss_cold | make input-hd3, extracted integ1 | met |
 | Bias mirror ratio error | 2% | -0.72% | make bias, schematic | met |
 
 ## Recorded runs
@@ -166,9 +169,9 @@ input-hd3) and the schematic elsewhere.
 |---|---|---|
 | make trim-modes | Trim step in conversion and in calibration (review finding DR6) | Ratio of the two steps 99.98% at tt, 100.18% at ss_cold, 100.21% at ss_hot, 99.70% at ff_cold. The largest error a calibrated code carries into conversion is 0.056 mV (run before the replicas met at their own node) |
 | make trim-sweep | Every trim code by its own operating point, against the superposition that the trim bench uses | Smallest and largest step 0.648 and 0.651 mV at tt, 0.699 and 0.706 at ss_cold, 0.709 and 0.715 at ss_hot, 0.589 and 0.591 at ff_cold, within 0.0002 mV of the superposition at every corner. The trim bench also checks three codes directly in every run |
-| make input-hd3 | HD3 of the input network at -6 dBFS and 250 kHz, read on x1 with the OTA holding the virtual grounds (FC9) | -87.6 dBc at tt, -76.9 at ss_cold, -85.4 at ss_hot, -89.4 at ff_cold, against -70 dBc |
+| make input-hd3 | HD3 of the input network at -6 dBFS and 250 kHz, read on x1 with the OTA holding the virtual grounds (FC9) | -87.6 dBc at tt, -76.9 at ss_cold, -85.4 at ss_hot, -89.4 at ff_cold, against -70 dBc. Rerun at ss_cold after the pin switch was widened to 450/900 um: -75.9 dBc |
 | make bias | Ratio error of every bias mirror at its real load (FC3) | Trim mirror -0.05 to -0.23%, OTA mirrors -0.30 to -0.72% (run of the previous round, block unchanged) |
-| make switch-ron | On-resistance of the pin, replica, bank and reset switches | Pin switch at full scale 12.5 ohm at tt, 31.9 ohm at ss_cold, 26.3 ohm at ss_hot, 6.1 ohm at ff_cold. Bank Ron x C 40 ps at tt, 175 ps at ss_cold. Reset switch 2.2 kohm at tt |
+| make switch-ron | On-resistance of the pin, replica, bank and reset switches | Pin switch at full scale 11.1 ohm at tt, 28.3 ohm at ss_cold, 23.3 ohm at ss_hot, 5.4 ohm at ff_cold. Bank Ron x C 40 ps at tt, 175 ps at ss_cold. Reset switch 2.2 kohm at tt |
 | make rcmeter | Crossing time of the rcmeter replica in both directions | 64.0 and 62.0 cycles at tt, 76.1 and 71.1 at ss_cold, 78.1 and 70.1 at ss_hot, 51.0 and 51.0 at ff_cold (run of the previous round, block unchanged) |
 | make quant | Comparator decision time at 1 mV and register delay | Decision 513 ps at tt to 870 ps at ss_cold. Register 71.3 ps at tt, 106.3 ps at ss_cold, 105.9 ps at ss_hot, 51.0 ps at ff_cold |
 | make cal-short | Calibration on the transistor modulator at tt with a 10 mV offset injected at the virtual ground, 512 counted cycles a step | First cut only, not rerun on this circuit: the trim code went 0, -16, -8, -12, -14, -13, one step every 5 us, and cal_done rose at 32.9 us |

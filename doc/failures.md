@@ -226,6 +226,19 @@ and what is left comes from the switch capacitance at that node. Rb still
 costs loop1 about 3% of crossover on the extracted integ1 (509.0 MHz at
 ss_hot, against 524.1 MHz before).
 
+## Pin switch 1.9 ohm over its budget
+
+Read as drop over current at the full-scale node, the 400/800 um pin switch
+was 31.9 ohm at ss_cold and at the slow, cold, bcs crossing, against 30 ohm.
+The earlier reading of 26.8 ohm was wrong, because the bench's test current
+moved the node and the gate's nonlinearity entered an incremental figure. We
+widened the pin switch and its replica twin to 450/900 um (45 and 90 fingers).
+switch_ron now reads 28.3 ohm at ss_cold and at the crossing, 11.1 ohm at tt
+(extracted integ1). The extra switch capacitance left loop1 where it was
+(532.3 MHz at ss_hot and 56.25 deg at ss_cold, `signoff sim
+signoff/integ1.toml loop1`, extracted), and input HD3 moved from -76.9 to
+-75.9 dBc at ss_cold (make input-hd3), inside -70 dBc.
+
 ## Quantizer register 166 to 168 ps after the falling edge
 
 The register missed its 150 ps budget at ss_cold, ss_hot and at ss with bcs
