@@ -54,5 +54,10 @@ for corner in slow fast; do
   fi
 done
 
+# CPU of the flow and both timing sessions, for the CI's CPU table
+times >"$run/flow.times"
+awk 'END { for (i = 1; i <= 2; i++) { split($i, t, /[ms]/); total += 60 * t[1] + t[2] }
+  printf "cpu_s = %.1f\n", total }' "$run/flow.times"
+
 cd "$root"
 python3 -m meas.flow "$run"
