@@ -323,3 +323,26 @@ switches open and take the charge back, and ota2's CMFB-controlled load
 carries about 40% of the first-stage current, with larger sense capacitors.
 ota2 now passes 0.09 to 0.16 of an input common-mode step, and loop2 keeps
 74.6 to 76.6 degrees and a common-mode margin of 56.4 to 59.6 degrees.
+
+## Logic flow: clock root over the fanout limit
+
+With CTS_BUF_DISTANCE at 100 um on this small block, the clock tree's root
+buffer drove all 16 leaf buffers, a fanout of 16 against the kit's limit of 8.
+No slack figure showed it, only the fanout check in the timing log of each
+corner. The tree builder counts that distance in whole wire segments of 18.9
+um. At 40 um the tree has four buffer levels and no fanout violation (flow
+bench, 0.723 ns setup and 0.131 ns hold slack).
+
+## Logic flow: two revisions of the cell Liberty
+
+The flow's platform folder carries an older revision of the standard-cell
+Liberty than the kit, with other footprints and pin capacitances. The flow now
+reads the slow, fast and typical Liberty from the kit, so the flow's repair and
+the timing sessions of each corner see the same cells.
+
+## Logic flow: an empty router report when clean
+
+The router writes an empty violation report when there is nothing to report,
+so an empty file alone cannot tell a clean route from a missing one. meas/flow.py
+cross-checks the count against the router's own metric and fails when they
+disagree.
