@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from bench.deck import defined_cells, expand, finish, start, start_linked  # noqa: E402
 from meas import sinc2  # noqa: E402
 from meas.common import MeasurementError  # noqa: E402
+from model import model  # noqa: E402
 
 # With the extracted integ1, reltol = 2e-3 stopped with "timestep too small" at
 # tt and ss_hot, and 1e-3 did not. A run that still stops is run once more at
@@ -29,6 +30,13 @@ AGREE_SETTLE = 100
 AGREE_COUNT = 400
 TRIM_CODES = (-32, 0, 31)
 CM_WINDOW = 100
+# The model's density at +0.25 FS comes from a long record after the same
+# reset and RC tune as the transistor run (FC10).
+MODEL_RESET_END = 4.5
+MODEL_CAL = (8.5, 440.5)
+MODEL_SETTLE = 540
+MODEL_RECORD = 65536
+MODEL_SEED = 1
 CM_BAND = 0.005
 CM_FINAL_BAND = 0.030
 DENSITY_BAND = 0.05
@@ -376,6 +384,20 @@ def analyse(wave, schedule, period, vdd, vcm, reference, trims):
     return figures, notes
 
 
+def model_density(folder):
+    """Ones density of the model at +0.25 FS on this corner's block parameters."""
+    model_dir = os.path.join(folder, "model")
+    parameters = model.corner_parameters(model_dir)
+    vvp = model.compile_model(model_dir)
+    source = model.Source(dc=AGREE_FS * parameters["vref"])
+    run = model.run(vvp, parameters, model_dir, "agree", MODEL_SETTLE + MODEL_RECORD, MODEL_SEED, source=source,
+                    cal_rise=MODEL_CAL[0], cal_fall=MODEL_CAL[1], reset_end=MODEL_RESET_END)
+    print(f"modulator: model at +{AGREE_FS} FS, rc code {run.last('rc')}, trim code {run.last('trim_code')}, "
+          f"{int(run.bits[MODEL_SETTLE:].sum())} ones in {MODEL_RECORD} cycles "
+          f"(input noise {parameters['noise'] * 1e9:.1f} nV/rtHz, an estimate)")
+    return float(run.bits[MODEL_SETTLE:].mean())
+
+
 def main():
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
@@ -411,6 +433,13 @@ def main():
         trim_deck = TRIM_DECK.format(corner=corner, header=header, netlist=netlist, integ1=integ1, alters=alters)
         runs.append(("trim", trim_dir) + start(trim_dir, trim_deck))
 
+    # the model runs while the transistors do
+    try:
+        density_model = model_density(folder)
+    except (model.ModelError, MeasurementError) as err:
+        print(f"modulator: model: {err}", file=sys.stderr)
+        density_model = None
+
     texts = {}
     for name, path, log, process in runs:
         texts[name] = finish(name, path, log, process)
@@ -437,11 +466,14 @@ def main():
     except MeasurementError as err:
         print(f"modulator: {err}", file=sys.stderr)
         return 1
+    if density_model is not None:
+        figures["density_p25_model"] = round(density_model, 5)
+        figures["agree_error_mv"] = round(abs(figures["density_p25"] - density_model) * 2 * reference * 1e3, 4)
     for note in notes:
         print(f"modulator: {note}")
     for name, value in figures.items():
         print(f"{name} = {value}")
-    return 0
+    return 0 if density_model is not None else 1
 
 
 def stalled(run_dir):

@@ -8,6 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from bench.deck import defined_cells, expand, finish, start_linked  # noqa: E402
 from design import loop  # noqa: E402
 from meas import sndr  # noqa: E402
+from meas.common import MeasurementError  # noqa: E402
+from model import model  # noqa: E402
 
 SETTLE = 540  # cycles: reset, RC tune, abort and 100 cycles of settling
 RECORD = 2048
@@ -50,6 +52,21 @@ wrdata dout.txt v(dout)
 """
 
 
+def model_sndr(folder):
+    """The model's figure for the same two records, phases and schedule, on this corner's block parameters."""
+    model_dir = os.path.join(folder, "model")
+    parameters = model.corner_parameters(model_dir)
+    vvp = model.compile_model(model_dir)
+    # the noise seeds of the sndr bench's records at these phases
+    jobs = [(f"tone{phase}", SETTLE + RECORD, seed,
+             dict(source=model.Source(amplitude=parameters["vref"] / 2, frequency=250e3, phase=phase),
+                  cal_rise=8.5, cal_fall=440.5, reset_end=4.5))
+            for phase, seed in ((0, 1), (90, 3))]
+    runs = model.run_all(vvp, parameters, model_dir, jobs)
+    print(f"sndr_tr: model rc code {runs[0].last('rc')}, input noise {parameters['noise'] * 1e9:.1f} nV/rtHz (an estimate)")
+    return sndr.sndr([2.0 * run.bits[SETTLE:] - 1.0 for run in runs])
+
+
 def main():
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
@@ -61,6 +78,11 @@ def main():
                            netlist=os.environ["SIGNOFF_NETLIST"], fixture=expand(os.path.join(root, "bench", "modulator.inc"), root, provided),
                            stop=SETTLE + RECORD)
         runs.append((phase, run_dir) + start_linked(root, run_dir, deck))
+    try:
+        figure_model = model_sndr(folder)
+    except (model.ModelError, MeasurementError) as err:
+        print(f"sndr_tr: model: {err}", file=sys.stderr)
+        figure_model = None
     texts = {phase: finish(f"sndr_tr phase {phase}", run_dir, log, process) for phase, run_dir, log, process in runs}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
@@ -69,11 +91,12 @@ def main():
         for line in (text or "").splitlines():
             if line.startswith("rc code used"):
                 print(f"sndr_tr phase {phase}: {line}")
-    if any(text is None for text in texts.values()):
+    if any(text is None for text in texts.values()) or figure_model is None:
         return 1
 
     # the noiseless loop of the design NTF, same tone, phases and lengths
     print(f"sndr_ideal_db = {loop.ideal_sndr((0, 90), SETTLE, RECORD):.4g}")
+    print(f"sndr_model_db = {figure_model:.4g}")
     return sndr.main([os.path.join(folder, f"phase{phase}", "dout.txt") for phase in (0, 90)]
                      + ["--supply", os.environ["SIGNOFF_VDD"], "--skip", str(SETTLE), "--length", str(RECORD)])
 
