@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 RECORDS := bench/records.toml
 CROSSED := bench/crossed.toml
 
-.PHONY: all rtl test signoff typical rcmeter cal-short trim-sweep trim-modes switch-ron quant cosim-demo crossed bias input-hd3 layout layout-png extract clean
+.PHONY: all rtl test signoff typical blocks rcmeter cal-short trim-sweep trim-modes switch-ron quant cosim-demo crossed bias input-hd3 layout layout-png extract clean
 
 all: rtl
 
@@ -38,6 +38,11 @@ typical: rtl extract
 # recorded runs, too long for CI
 cal-short: rtl extract
 	signoff sim $(RECORDS) cal_short --corner tt
+
+# parameters of the model at each corner and two mismatch samples, as its benches measure them
+blocks: extract
+	signoff sim $(RECORDS) blocks --corner tt,ss_cold,ss_hot,ff_cold
+	signoff sim $(RECORDS) blocks --corner tt --samples 2
 
 rcmeter: extract
 	signoff sim $(RECORDS) rcmeter --corner tt,ss_cold,ss_hot,ff_cold
