@@ -143,11 +143,19 @@ xrdacn12 en11 vgp vss rppd w=2u l=6.115u b=0
 * Rg, 546 kohm a side from the second integrator, crossed like the DAC so the
 * feedback is negative. It sets g = (w0 T)^2 = 0.0032 with C1 and R21 C2, which
 * puts the NTF zeros at +/-1.155 MHz. Four equal units of 136.5 kohm.
-xrgp1 x2p rgp1 vss rppd w=0.5u l=268.6u b=0
+* Rg opens during the calibration short. With Rg the loop's DC gain is finite
+* and a small DC input locks the density at 0.5 (model: 0.55 mV of offset read
+* as under the search's 0.37 mV threshold), so the search runs on the plain
+* second-order loop. Ron of a few kohm is under 1% of Rg.
+xmrgpn x2p calshbb rgp0 vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmrgpp x2p calshd rgp0 vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xmrgnn x2n calshbb rgn0 vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmrgnp x2n calshd rgn0 vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xrgp1 rgp0 rgp1 vss rppd w=0.5u l=268.6u b=0
 xrgp2 rgp1 rgp2 vss rppd w=0.5u l=268.6u b=0
 xrgp3 rgp2 rgp3 vss rppd w=0.5u l=268.6u b=0
 xrgp4 rgp3 vgn vss rppd w=0.5u l=268.6u b=0
-xrgn1 x2n rgn1 vss rppd w=0.5u l=268.6u b=0
+xrgn1 rgn0 rgn1 vss rppd w=0.5u l=268.6u b=0
 xrgn2 rgn1 rgn2 vss rppd w=0.5u l=268.6u b=0
 xrgn3 rgn2 rgn3 vss rppd w=0.5u l=268.6u b=0
 xrgn4 rgn3 vgp vss rppd w=0.5u l=268.6u b=0
