@@ -346,3 +346,22 @@ The router writes an empty violation report when there is nothing to report,
 so an empty file alone cannot tell a clean route from a missing one. meas/flow.py
 cross-checks the count against the router's own metric and fails when they
 disagree.
+
+## Calibration search biased by the resonator's dead zone
+
+The first cal runs on the model landed up to 0.69 mV from zero at a tt
+mismatch sample, against a window of -0.28 to +0.37 mV that the search
+threshold (+3 ones in 8192, 0.366 mV) should give. Rg makes the loop's DC gain
+finite, so the mean of x2 can take up a small DC input through Rg and the
+density locks at 0.5. On the nominal parameters the model read 0.6 mV as 0.46
+mV and inputs up to about 0.2 mV as zero, and a sweep of the untrimmed offset
+moved the search's switching point from 0.366 mV to about 0.55 mV. With Rg
+removed in the same sweep it switched exactly at the threshold. Rg now opens
+during the calibration short through a small transmission gate at its x2 end,
+gated like the pin switches, so the search runs on the plain second-order
+loop and conversion keeps the resonator. Three tt samples then read 0.05 to
+0.37 mV (cal bench, model on block parameters from the extracted integ1), and
+the drawn integ1 passed DRC, LVS and loop1 again (532.3 MHz at ss_hot). The
+offsets that Rg carries only in conversion (the OTA offset through Rg, and the
+comparator offset through x2's mean) are about 1.8% of each and are in the
+model's residual.
