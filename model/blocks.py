@@ -41,17 +41,20 @@ SAR_RANGE = 0.064
 TAU_FREQUENCY = 20e3
 BOLTZMANN = 1.380649e-23
 
-# design values and the spread that a corner and a sample may take
+# Design values and the share by which a figure may miss them before the run
+# counts as failed. These catch a broken run, a wrong unit or a wrong sign.
+# They are wide on purpose, because judging the design is the rows' job: a
+# capacitor at half its size must reach the model and fail a row there.
 SANE = {
-    "r_in_conv": (10e3, 0.2),
-    "r_in_cal": (10e3, 0.2),
-    "r_dac1": (10e3, 0.2),
-    "r_g": (546e3, 0.2),
-    "r_21": (35.7e3, 0.2),
-    "r_dac2": (38.6e3, 0.2),
-    "c1_code3": (1.95e-12, 0.25),
-    "c2_code3": (0.50e-12, 0.25),
-    "cd_code3": (0.0905e-12, 0.3),
+    "r_in_conv": (10e3, 0.6),
+    "r_in_cal": (10e3, 0.6),
+    "r_dac1": (10e3, 0.6),
+    "r_g": (546e3, 0.6),
+    "r_21": (35.7e3, 0.6),
+    "r_dac2": (38.6e3, 0.6),
+    "c1_code3": (1.95e-12, 0.6),
+    "c2_code3": (0.50e-12, 0.6),
+    "cd_code3": (0.0905e-12, 0.6),
 }
 # replica time constant in clock periods
 RCM_PERIODS = (91, 0.3)
