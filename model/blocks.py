@@ -38,6 +38,8 @@ R_FREQUENCY = 1e3
 NOISE_BAND = (10e3, 2e6)
 SAR_STEPS = 10
 SAR_RANGE = 0.064
+# decisions that must be clear, which leaves the trip point within 0.5 mV
+SAR_DECIDED = 6
 TAU_FREQUENCY = 20e3
 BOLTZMANN = 1.380649e-23
 
@@ -642,14 +644,17 @@ def search_result(time, servo, decision, period, vdd, steps=SAR_STEPS, full_rang
     if len(time) < 10 or time[-1] < (steps + 0.15) * period:
         raise MeasurementError(f"the search ends at {time[-1] if len(time) else 0:.4g} s, before its {steps} steps")
     levels = np.interp((np.arange(steps) + 0.65) * period, time, decision)
-    undecided = np.nonzero(np.abs(levels / vdd - 0.5) < 0.25)[0]
-    if len(undecided):
-        raise MeasurementError(f"decision {undecided[0]} of the search is undecided ({levels[undecided[0]]:.3f} V)")
     held = np.interp((np.arange(steps) + 0.5) * period, time, servo)
     expected = 0.0
     for k, level in enumerate(levels):
         if abs(held[k] - expected) > full_range * 2.0 ** -(k + 3) + 0.01 * abs(expected):
             raise MeasurementError(f"the servo stood at {held[k] * 1e3:.3f} mV at decision {k}, not {expected * 1e3:.3f} mV")
+        if abs(level / vdd - 0.5) < 0.25:
+            # A slow comparator can still be regenerating at the sample when
+            # its input is this close to the trip point, so the search ends here.
+            if k < SAR_DECIDED:
+                raise MeasurementError(f"decision {k} of the search is undecided ({level:.3f} V)")
+            return float(expected)
         expected += -full_range * 2.0 ** -(k + 1) if level > vdd / 2 else full_range * 2.0 ** -(k + 1)
     trip = float(np.interp((steps + 0.15) * period, time, servo))
     if abs(trip) > full_range * (1 - 2.0 ** -steps) - 1e-9:

@@ -199,6 +199,14 @@ def test_search_rejects_an_undecided_comparator():
         blocks.search_result(time, servo, decision, PERIOD, 1.2)
 
 
+def test_search_ends_at_a_late_undecided_decision():
+    # still regenerating at decision 8: the trip lies within that step
+    time, servo, decision = search_wave(3.2e-3)
+    decision[(time > 8.55 * PERIOD) & (time < 8.8 * PERIOD)] = 0.6
+    found = blocks.search_result(time, servo, decision, PERIOD, 1.2)
+    assert found == pytest.approx(3.2e-3, abs=blocks.SAR_RANGE * 2.0 ** -8)
+
+
 def test_search_rejects_a_servo_that_does_not_follow():
     time, servo, decision = search_wave(3.2e-3)
     with pytest.raises(MeasurementError):
