@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Datasheet curves from the run folders of one CI run: python3 doc/plots.py [BUILD] [OUT]."""
 
-import glob
 import os
+import re
 import sys
 
 import matplotlib
@@ -12,7 +12,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from meas import loopgain, trim  # noqa: E402
+from meas import loopgain, sndr, trim  # noqa: E402
+from meas.common import read_bits  # noqa: E402
+from model import model  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
@@ -20,10 +22,20 @@ NOTE = "CI run of {commit}, {source}"
 
 
 def spec_folder(build, bench, corner):
-    folder = os.path.join(build, "signoff", "taufbsd", "spec", bench, corner)
-    if not os.path.isdir(folder):
-        raise FileNotFoundError(f"{folder}: no run folder")
-    return folder
+    """Run folder of a bench at a corner, from signoff run or else from signoff sim."""
+    for folder in (os.path.join(build, "signoff", "taufbsd", "spec", bench, corner),
+                   os.path.join(build, "signoff", f"taufbsd.sim.{bench}", "spec", bench, corner)):
+        if os.path.isdir(folder):
+            return folder
+    raise FileNotFoundError(f"{bench} at {corner}: no run folder under {build}/signoff")
+
+
+def model_runs(build, name):
+    """Compiled model and the block parameters of the CI's sndr run at tt, for the model's own sweeps."""
+    folder = spec_folder(build, "sndr", "tt")
+    parameters = model.read_parameters(os.path.join(folder, "params.txt"))
+    work = os.path.join(build, "plots", name)
+    return model.compile_model(work), parameters, work
 
 
 def figure(title, note):
@@ -92,7 +104,125 @@ def loop_gains(build, out, commit):
     save(fig, out, "loop_gain.png")
 
 
-PLOTS = [trim_transfer, loop_gains]
+# output spectrum, model and transistors at tt
+
+def output_spectrum(build, out, commit):
+    fig, axis = figure("Output spectrum, -6 dBFS 250 kHz tone, tt, 2048-cycle record at 0 deg",
+                       NOTE.format(commit=commit, source="transistors with the extracted integ1, and the model"))
+    transistor = read_bits(os.path.join(spec_folder(build, "sndr_tr", "tt"), "phase0", "dout.txt"),
+                           float(os.environ.get("PLOT_VDD", "1.2")))
+    skip, length = 540, 2048
+    records = {"transistors": transistor[skip:skip + length]}
+    modelled = read_bits_model(os.path.join(spec_folder(build, "sndr", "tt"), "tone0.bits"))
+    records["model, 65,536 cycles"] = modelled[skip:skip + 65536]
+    for (label, bits), color in zip(records.items(), ("tab:red", "black")):
+        levels = 2.0 * np.asarray(bits, float) - 1.0
+        power = sndr.spectrum(levels)
+        scale = (np.hanning(len(levels) + 1)[:-1].sum() / 2) ** 2
+        frequency = np.arange(len(power)) * sndr.SAMPLE_RATE / len(levels)
+        axis.semilogx(frequency[1:], 10 * np.log10(power[1:] / scale + 1e-30), lw=0.6, color=color,
+                      label=f"{label}, {sndr.sndr([levels]):.1f} dB SNDR")
+    axis.axvline(sndr.BAND, color="gray", lw=0.6, ls="--")
+    axis.set_xlim(1e5, 64e6)
+    axis.set_ylim(-140, 0)
+    axis.set_xlabel("frequency, Hz")
+    axis.set_ylabel("dBFS")
+    axis.legend(fontsize=7, loc="lower right")
+    save(fig, out, "spectrum.png")
+
+
+def read_bits_model(path):
+    with open(path) as handle:
+        text = handle.read().strip()
+    if set(text) - {"0", "1"}:
+        raise ValueError(f"{path}: not a bitstream")
+    return np.frombuffer(text.encode(), dtype=np.uint8).astype(np.int64) - ord("0")
+
+
+# SNDR against input level, model
+
+LEVELS_DBFS = (-60, -50, -40, -30, -20, -12, -9, -6, -4, -2)
+
+
+def sndr_level(build, out, commit):
+    vvp, parameters, work = model_runs(build, "levels")
+    skip, length = 540, 65536
+    jobs = [(f"level{index}", skip + length, 1,
+             dict(source=model.Source(amplitude=parameters["vref"] * 10 ** (level / 20), frequency=250e3),
+                  cal_rise=8.5, cal_fall=440.5, reset_end=4.5))
+            for index, level in enumerate(LEVELS_DBFS)]
+    runs = model.run_all(vvp, parameters, work, jobs)
+    figures = [sndr.sndr([2.0 * run.bits[skip:] - 1.0]) for run in runs]
+    fig, axis = figure("SNDR against input level, 250 kHz tone, 2 MHz band, tt",
+                       NOTE.format(commit=commit, source="model on the block parameters of its sndr run at tt"))
+    axis.plot(LEVELS_DBFS, figures, "o-", color="black", ms=4)
+    axis.axhline(54, color="tab:red", lw=0.8, ls="--", label="54 dB at -6 dBFS")
+    axis.set_xlabel("input, dBFS")
+    axis.set_ylabel("SNDR, dB")
+    axis.legend(fontsize=7)
+    save(fig, out, "sndr_level.png")
+    return dict(zip(LEVELS_DBFS, figures))
+
+
+# DC transfer error, transistor staircase and model
+
+STAIR = re.compile(r"modulator: ([+-][0-9.]+) FS read ([-0-9.]+) mV, applied ([-0-9.]+) mV")
+
+
+def dc_transfer(build, out, commit):
+    fig, axis = figure("DC transfer error across full scale",
+                       NOTE.format(commit=commit, source="transistors (sinc2 reads, extracted integ1) and the model at tt"))
+    for corner in CORNERS:
+        with open(os.path.join(spec_folder(build, "modulator", corner), "command.log")) as handle:
+            points = [(float(level), float(read) - float(applied)) for level, read, applied in STAIR.findall(handle.read())]
+        if len(points) != 3:
+            raise ValueError(f"modulator at {corner}: {len(points)} staircase reads, 3 expected")
+        axis.plot(*zip(*points), "s", ms=5, color=COLORS[corner], label=f"transistors, {corner}")
+    vvp, parameters, work = model_runs(build, "dc")
+    levels = np.linspace(-0.9, 0.9, 19)
+    skip, length = 540, 16384
+    jobs = [(f"dc{index}", skip + length, 1, dict(source=model.Source(dc=level * parameters["vref"]),
+                                                  cal_rise=8.5, cal_fall=440.5, reset_end=4.5))
+            for index, level in enumerate(levels)]
+    runs = model.run_all(vvp, parameters, work, jobs)
+    errors = [(2 * run.bits[skip:].mean() - 1) * parameters["vref"] * 1e3 - level * parameters["vref"] * 1e3
+              for run, level in zip(runs, levels)]
+    axis.plot(levels, errors, "-", color="black", lw=1, label="model, tt, 16,384-cycle counts")
+    axis.axhspan(-10, 10, color="gray", alpha=0.1)
+    axis.set_xlabel("input, fraction of full scale")
+    axis.set_ylabel("read minus applied, mV")
+    axis.legend(fontsize=7)
+    save(fig, out, "dc_transfer.png")
+
+
+# calibration trajectory, model with the logic
+
+def cal_trajectory(build, out, commit):
+    folder = spec_folder(build, "cal", "tt_sample_1")
+    parameters = model.read_parameters(os.path.join(folder, "params.txt"))
+    with open(os.path.join(folder, "cal.log")) as handle:
+        events = [line.split() for line in handle if line.startswith("event ")]
+    codes = [(float(time) * 1e-3, int(value)) for _, name, value, time in events if name == "trim_code"]
+    start = next(float(time) * 1e-3 for _, name, value, time in events if name == "cal_en" and value == "1")
+    done = next(float(time) * 1e-3 for _, name, value, time in events if name == "cal_done" and value == "1")
+    if len(codes) < 7:
+        raise ValueError(f"{folder}: {len(codes)} trim code events, 7 or more expected")
+    fig, axis = figure("Calibration trajectory, tt, mismatch sample 1",
+                       NOTE.format(commit=commit, source="model with the logic, block parameters of the sample"))
+    times = [time - start for time, _ in codes] + [done - start]
+    offsets = [parameters.offset_mv(code) for _, code in codes]
+    axis.step(times, offsets + offsets[-1:], where="post", color="black")
+    for (time, code), offset in zip(codes, offsets):
+        axis.annotate(f"c = {code}", (time - start, offset), fontsize=7, xytext=(3, 3), textcoords="offset points")
+    axis.axvline(done - start, color="tab:green", lw=0.8, ls="--", label=f"cal_done at {done - start:.1f} us")
+    axis.axhspan(-0.8, 0.8, color="gray", alpha=0.12)
+    axis.set_xlabel("time after cal_en rises, us")
+    axis.set_ylabel("conversion offset at the trial code, mV")
+    axis.legend(fontsize=7)
+    save(fig, out, "cal_trajectory.png")
+
+
+PLOTS = [trim_transfer, loop_gains, output_spectrum, sndr_level, dc_transfer, cal_trajectory]
 
 
 def main(argv):
