@@ -1,6 +1,6 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
-// Testbench of taufbsd_cal around behavioral modulator and RC meter models
+// Testbench of taufbsd_cal around the real-number model of the modulator
 module tb_taufbsd_cal;
 
   // The offset suite runs the default COUNT_LEN of the logic, the sequence
@@ -15,7 +15,14 @@ module tb_taufbsd_cal;
   localparam realtime PERIOD = 7.8125;
   localparam real FULL_SCALE = 0.5;
   localparam int CYCLE_LIMIT_450US = 57600;
+  localparam int NOISE_SEED = 1;
   int rc_thresholds[7] = '{305, 283, 263, 246, 231, 218, 206};
+
+  // Near zero the model's loop reads a DC input between about 0.2 and 0.7 mV
+  // up to 0.3 mV low, because the mean of x2 takes up part of it through Rg,
+  // and an 8192-cycle count scatters by about one count (0.12 mV).
+  localparam real DEAD_ZONE_MV = 0.3;
+  localparam real COUNT_ERROR_MV = 0.12;
 
   // Must match the encoding inside taufbsd_cal
   localparam logic [2:0] IDLE = 3'd0, RC_RESET = 3'd1, RC_MEASURE = 3'd2, SHORT = 3'd3;
@@ -25,9 +32,6 @@ module tb_taufbsd_cal;
   logic       reset = 1'b0;
   logic       cal_en = 1'b0;
   logic       dout;
-  logic       modulator_dout;
-  logic       pattern_dout = 1'b0;
-  bit         use_pattern = 0;
   logic       rcm_trip;
   logic [5:0] trim;
   logic [5:0] trim_code;
@@ -60,31 +64,61 @@ module tb_taufbsd_cal;
       .cal_done(cal_done)
   );
 
-  modulator_model #(.FULL_SCALE(FULL_SCALE)) modulator (
-      .clk(clk),
-      .intrst(intrst),
+  // Modulator and rcmeter
+  logic model_clk;
+  logic model_gate = 1'b1;
+  logic model_dout;
+  logic model_trip;
+
+  taufbsd_model model (
+      .clk(model_clk),
+      .trim(trim),
+      .rc(rc),
       .calsh(calsh),
-      .trim_code(trim_code),
-      .dout(modulator_dout)
+      .intrst(intrst),
+      .rcm_run(rcm_run),
+      .rcm_dir(rcm_dir),
+      .dout(model_dout),
+      .rcm_trip(model_trip)
   );
 
-  // Free-running pattern with exactly pattern_ones ones in any COUNT_LEN bits
-  int pattern_ones = 0;
-  int pattern_phase = 0;
+  // Exact counts, which the model cannot give, come from two bench sources
+  // selected case by case: a pattern with exactly pattern_ones ones in any
+  // COUNT_LEN bits in place of dout, and a replica that trips on the N-th
+  // edge of each measurement in place of rcm_trip.
+  bit   use_pattern = 0;
+  bit   use_counted_trip = 0;
+  logic pattern_dout = 1'b0;
+  logic counted_trip = 1'b0;
+  int   pattern_ones = 0;
+  int   pattern_phase = 0;
+  int   trip_after[4] = '{64, 64, 64, 64};
+  int   counted_edges = 0;
+  int   counted_measurement = 0;
 
   always @(negedge clk) begin
     pattern_dout <= pattern_phase < pattern_ones;
     pattern_phase = (pattern_phase + 1) % COUNT_LEN;
   end
 
-  assign dout = use_pattern ? pattern_dout : modulator_dout;
+  always @(posedge clk) begin
+    if (!rcm_run) begin
+      if (counted_edges != 0) counted_measurement++;
+      counted_edges = 0;
+      counted_trip <= 1'b0;
+    end else begin
+      counted_edges++;
+      if (counted_edges >= trip_after[counted_measurement % 4]) counted_trip <= 1'b1;
+    end
+  end
 
-  rcmeter_model rcmeter (
-      .clk(clk),
-      .rcm_run(rcm_run),
-      .rcm_dir(rcm_dir),
-      .rcm_trip(rcm_trip)
-  );
+  assign dout = use_pattern ? pattern_dout : model_dout;
+  assign rcm_trip = use_counted_trip ? counted_trip : model_trip;
+
+  // The model's clock stops while both of its outputs are replaced, to save
+  // CPU. The gate changes only while clk is low, so it makes no edge.
+  always @(negedge clk) model_gate <= !(use_pattern && use_counted_trip);
+  assign model_clk = clk & model_gate;
 
   // Results
   int passed = 0;
@@ -102,6 +136,39 @@ module tb_taufbsd_cal;
   // Output activity, counted on every change
   int activity = 0;
   always @(trim or rc or calsh or intrst or rcm_run or rcm_dir or cal_done) activity++;
+
+  // Replica log: direction, low cycles before, and count of each measurement,
+  // whichever source trips
+  int direction_log[$];
+  int low_cycles_log[$];
+  int count_log[$];
+  int replica_edges = 0;
+  int replica_low = 0;
+  int replica_count = 0;
+
+  always @(posedge clk) begin
+    if (!rcm_run) begin
+      if (replica_edges != 0) count_log.push_back(replica_count);
+      replica_edges = 0;
+      replica_count = 0;
+      replica_low++;
+    end else begin
+      if (replica_edges == 0) begin
+        direction_log.push_back(rcm_dir);
+        low_cycles_log.push_back(replica_low);
+        replica_low = 0;
+      end
+      replica_edges++;
+      if (!rcm_trip && replica_count < 255) replica_count++;
+    end
+  end
+
+  task automatic clear_replica_log();
+    counted_measurement = 0;
+    direction_log.delete();
+    low_cycles_log.delete();
+    count_log.delete();
+  endtask
 
   // Schedule monitor: lengths of the intrst pulses, of the gaps between them
   // while calsh is high, and of the release, sampled between clock edges
@@ -138,6 +205,48 @@ module tb_taufbsd_cal;
     last_calsh = calsh;
   end
 
+  // Model settings
+  real nominal_tau, nominal_vos;
+
+  // The table holds offset + (c + 0.5) step at trim code c, in mV
+  task automatic set_offset(input real offset_mv, input real step_mv);
+    for (int code = -32; code < 32; code++) model.offset_mv[code + 32] = offset_mv + (code + 0.5) * step_mv;
+    // The model keeps its coefficients until rc, calsh or trim moves, so a new table clears them
+    model.mode_rc = -1;
+  endtask
+
+  function automatic real table_mv(input int code);
+    return model.offset_mv[code + 32];
+  endfunction
+
+  // Replica time constant in clock periods, and comparator offset in mV
+  task automatic set_replica(input real periods, input real vos_mv);
+    use_counted_trip = 0;
+    model.rcm_tau = periods / model.fclk;
+    model.rcm_vos = vos_mv * 1.0e-3;
+  endtask
+
+  task automatic nominal_replica();
+    use_counted_trip = 0;
+    model.rcm_tau = nominal_tau;
+    model.rcm_vos = nominal_vos;
+  endtask
+
+  // Count of one measurement as the model's replica makes it
+  function automatic int replica_expected(input bit direction);
+    real remaining, crossing;
+    remaining = direction ? 0.5 + model.rcm_vos / model.vref : 0.5 - model.rcm_vos / model.vref;
+    if (remaining <= 0.0) return 1;
+    if (remaining >= 1.0) return 255;
+    crossing = model.rcm_tau * $ln(1.0 / remaining) * model.fclk;
+    if (crossing >= 254.0) return 255;
+    return $rtoi($floor(crossing)) + 1;
+  endfunction
+
+  function automatic int replica_sum();
+    return 2 * (replica_expected(0) + replica_expected(1));
+  endfunction
+
   // Stimulus helpers
   task automatic cycles(input int count);
     repeat (count) @(posedge clk);
@@ -160,10 +269,11 @@ module tb_taufbsd_cal;
 
   task automatic set_rc_counts(input int first, input int second, input int third,
                                input int fourth);
-    rcmeter.trip_after[0] = first;
-    rcmeter.trip_after[1] = second;
-    rcmeter.trip_after[2] = third;
-    rcmeter.trip_after[3] = fourth;
+    use_counted_trip = 1;
+    trip_after[0] = first;
+    trip_after[1] = second;
+    trip_after[2] = third;
+    trip_after[3] = fourth;
   endtask
 
   // Four unequal counts that add up to the given sum
@@ -189,7 +299,7 @@ module tb_taufbsd_cal;
     int limit;
     limit = expected_cycles(4 * 255) + 100;
     after_edge(0.4);
-    rcmeter.clear_log();
+    clear_replica_log();
     clear_schedule();
     done_before = cal_done;
     cal_en = 1'b1;
@@ -210,62 +320,88 @@ module tb_taufbsd_cal;
     cycles(wait_cycles);
   endtask
 
-  function automatic real residual_mv();
-    return modulator.offset_mv + modulator.trim_mv(trim_code);
+  // Offset suite
+  real worst_residual_mv = 0.0;
+  int  longest_cycles = 0;
+
+  function automatic real threshold_mv();
+    return 1.0e3 * 2.0 * FULL_SCALE * THRESHOLD_EXTRA / COUNT_LEN;
   endfunction
 
-  // Largest code whose residual stays at or below the count threshold
+  // Largest code whose table value stays at or below the count threshold
   function automatic int code_expected();
-    real threshold_mv;
-    threshold_mv = 1.0e3 * 2.0 * FULL_SCALE * THRESHOLD_EXTRA / COUNT_LEN;
-    for (int code = 31; code >= -32; code--)
-      if (modulator.offset_mv + (code + 0.5) * modulator.step_mv <= threshold_mv) return code;
+    for (int code = 31; code >= -32; code--) if (table_mv(code) <= threshold_mv()) return code;
     return -32;
   endfunction
 
-  // Offset suite
-  real worst_residual_mv = 0.0;
+  // The search ends at c only if the trial at c kept its bit and the trial at
+  // c + 1 dropped it. A trial is sure to keep its bit below band_low and to
+  // drop it above band_high, so every code for which both can happen is a
+  // valid landing. The steps are wider than the band, so this is the
+  // expected code alone, or it and one neighbour whose trial lies in the band.
+  function automatic bit code_possible(input int code, input real band_low, input real band_high);
+    return (code == -32 || table_mv(code) <= band_high) && (code == 31 || table_mv(code + 1) >= band_low);
+  endfunction
 
   task automatic offset_case(input real offset_mv, input real step_mv);
-    int elapsed, expected;
-    bit finished;
-    real residual, threshold_mv, window_low, window_high;
+    int elapsed, expected, lowest, highest, code;
+    bit finished, counts_match;
+    real residual, band_low, band_high;
     string label;
     label = $sformatf("offset %0.2f mV, step %0.2f mV", offset_mv, step_mv);
-    modulator.offset_mv = offset_mv;
-    modulator.step_mv = step_mv;
-    set_rc_counts(64, 65, 63, 64);
+    set_offset(offset_mv, step_mv);
+    nominal_replica();
     calibrate(elapsed, finished);
     check(finished, {label, ": cal_done rises"});
+    check(elapsed == expected_cycles(replica_sum()), $sformatf(
+          "%s: calibration takes %0d cycles, expected %0d", label, elapsed,
+          expected_cycles(replica_sum())));
+    check(elapsed <= CYCLE_LIMIT_450US, {label, ": calibration within 450 us"});
+    if (elapsed > longest_cycles) longest_cycles = elapsed;
+
+    band_low = threshold_mv() - COUNT_ERROR_MV;
+    band_high = threshold_mv() + DEAD_ZONE_MV + COUNT_ERROR_MV;
     expected = code_expected();
-    residual = residual_mv();
-    threshold_mv = 1.0e3 * 2.0 * FULL_SCALE * THRESHOLD_EXTRA / COUNT_LEN;
-    $display("%s: trim_code %0d (expected %0d), residual %0.3f mV, %0d cycles", label,
-             $signed(trim_code), expected, residual, elapsed);
-    check(int'(trim) == int'($signed(trim_code)) + 32, {label, ": trim is trim_code + 32"});
+    lowest = 32;
+    highest = -33;
+    for (int candidate = -32; candidate < 32; candidate++)
+      if (code_possible(candidate, band_low, band_high)) begin
+        if (candidate < lowest) lowest = candidate;
+        highest = candidate;
+      end
+    code = $signed(trim_code);
+    residual = table_mv(code);
+    $display("%s: trim_code %0d (expected %0d, %0d to %0d accepted), residual %0.3f mV, %0d cycles",
+             label, code, expected, lowest, highest, residual, elapsed);
+    check(int'(trim) == code + 32, {label, ": trim is trim_code + 32"});
+    check(lowest <= expected && expected <= highest && highest - lowest <= 1,
+          {label, ": the band holds at most one trial"});
+    check(code >= lowest && code <= highest, {label, ": trim_code is an expected code"});
     if (expected > -32 && expected < 31) begin
-      // One step wide window below the count threshold, plus about one count of error
-      window_low = threshold_mv - step_mv - 0.15;
-      window_high = threshold_mv + 0.15;
-      check($signed(trim_code) >= expected - 1 && $signed(trim_code) <= expected + 1,
-            {label, ": trim_code within one of the expected code"});
-      check(residual >= window_low && residual <= window_high,
+      check(residual >= band_low - step_mv && residual <= band_high,
             {label, ": residual inside the search window"});
       check(residual <= 0.8 && residual >= -0.8, {label, ": residual within 0.8 mV"});
       if (residual > worst_residual_mv) worst_residual_mv = residual;
       if (-residual > worst_residual_mv) worst_residual_mv = -residual;
     end else begin
-      check($signed(trim_code) == expected, {label, ": trim_code saturates"});
+      check(code == expected, {label, ": trim_code saturates"});
     end
-    check(rc == 3'(rc_expected(256)), {label, ": rc code"});
+
+    counts_match = count_log.size() == 4;
+    foreach (count_log[index])
+      if (count_log[index] != replica_expected(index % 2)) counts_match = 0;
+    check(counts_match, {label, ": crossing counts of the model's rcmeter"});
+    check(rc == 3'(rc_expected(replica_sum())), $sformatf("%s: rc %0d, expected %0d", label, rc,
+                                                          rc_expected(replica_sum())));
     drop_enable(8);
   endtask
 
+  // Every case runs with nominal crossings, so each one also times a calibration
   task automatic offset_suite();
-    int elapsed;
-    bit finished;
     real offsets[] = '{-20.0, -15.0, -6.0, -0.2, 0.2, 6.0, 15.0, 20.0};
 
+    $display("model rcmeter: counts %0d and %0d, sum %0d, rc %0d", replica_expected(0),
+             replica_expected(1), replica_sum(), rc_expected(replica_sum()));
     foreach (offsets[index]) offset_case(offsets[index], 0.65);
     offset_case(-15.0, 0.58);
     offset_case(15.0, 0.58);
@@ -274,21 +410,10 @@ module tb_taufbsd_cal;
     offset_case(-25.0, 0.65);
     offset_case(25.0, 0.65);
     $display("worst residual %0.3f mV", worst_residual_mv);
-
-    // Time of a calibration with nominal crossings
-    modulator.offset_mv = 3.0;
-    modulator.step_mv = 0.65;
-    set_rc_counts(64, 64, 64, 64);
-    calibrate(elapsed, finished);
-    check(finished, "timed calibration finishes");
-    $display("calibration time: %0d cycles, %0.1f us at 128 MHz", elapsed,
-             elapsed * PERIOD * 1.0e-3);
-    $display("cal_cycles = %0d", elapsed);
+    $display("calibration time: %0d cycles, %0.1f us at 128 MHz", longest_cycles,
+             longest_cycles * PERIOD * 1.0e-3);
+    $display("cal_cycles = %0d", longest_cycles);
     $display("worst_residual_mv = %0.4f", worst_residual_mv);
-    check(elapsed == expected_cycles(256), $sformatf("calibration takes %0d cycles, expected %0d",
-                                                     elapsed, expected_cycles(256)));
-    check(elapsed <= CYCLE_LIMIT_450US, "calibration within 450 us");
-    drop_enable(8);
   endtask
 
   // Exact count threshold
@@ -304,6 +429,7 @@ module tb_taufbsd_cal;
           expected));
     drop_enable(8);
     use_pattern = 0;
+    use_counted_trip = 0;
   endtask
 
   task automatic threshold_suite();
@@ -317,23 +443,30 @@ module tb_taufbsd_cal;
     int elapsed;
     bit finished;
     int sum;
-    set_rc_counts(61, 67, 62, 66);
-    sum = 61 + 67 + 62 + 66;
-    modulator.offset_mv = 4.0;
+    // A comparator offset of 10 mV makes the two directions count 68 and 61
+    set_replica(92.0, 10.0);
+    sum = replica_sum();
+    set_offset(4.0, 0.65);
     calibrate(elapsed, finished);
     check(finished, "schedule: calibration finishes");
     check(elapsed == expected_cycles(sum), $sformatf(
           "schedule: %0d cycles, expected %0d", elapsed, expected_cycles(sum)));
-    check(rcmeter.direction_log.size() == 4, "schedule: four RC measurements");
-    if (rcmeter.direction_log.size() == 4) begin
-      check(rcmeter.direction_log[0] == 0 && rcmeter.direction_log[1] == 1 &&
-            rcmeter.direction_log[2] == 0 && rcmeter.direction_log[3] == 1,
-            "schedule: rcm_dir is 0, 1, 0, 1");
-      check(rcmeter.low_cycles_log[0] >= 16, "schedule: first replica reset of 16 cycles");
+    check(direction_log.size() == 4, "schedule: four RC measurements");
+    if (direction_log.size() == 4) begin
+      check(direction_log[0] == 0 && direction_log[1] == 1 && direction_log[2] == 0 &&
+            direction_log[3] == 1, "schedule: rcm_dir is 0, 1, 0, 1");
+      check(low_cycles_log[0] >= 16, "schedule: first replica reset of 16 cycles");
       for (int index = 1; index < 4; index++)
-        check(rcmeter.low_cycles_log[index] == 16, $sformatf(
-              "schedule: replica reset %0d lasts %0d cycles", index, rcmeter.low_cycles_log[index]));
+        check(low_cycles_log[index] == 16, $sformatf(
+              "schedule: replica reset %0d lasts %0d cycles", index, low_cycles_log[index]));
     end
+    check(count_log.size() == 4, "schedule: four crossing counts");
+    foreach (count_log[index])
+      check(count_log[index] == replica_expected(index % 2), $sformatf(
+            "schedule: count %0d is %0d, the model's replica gives %0d", index, count_log[index],
+            replica_expected(index % 2)));
+    check(rc == 3'(rc_expected(sum)), $sformatf("schedule: rc %0d, expected %0d", rc,
+                                                rc_expected(sum)));
     check(rcm_run == 1'b0, "schedule: rcm_run low after the RC tune");
     check(intrst_runs.size() == 6, $sformatf("schedule: %0d intrst pulses", intrst_runs.size()));
     if (intrst_runs.size() == 6) begin
@@ -361,6 +494,7 @@ module tb_taufbsd_cal;
     drop_enable(8);
   endtask
 
+  // Counts exactly at each threshold need the bench's replica
   task automatic rc_suite();
     for (int code = 0; code < 7; code++) begin
       set_rc_sum(rc_thresholds[code]);
@@ -378,6 +512,7 @@ module tb_taufbsd_cal;
     rc_case(282, "one saturated count");
     set_rc_counts(300, 8, 9, 11);
     rc_case(283, "one saturated count");
+    use_counted_trip = 0;
   endtask
 
   // cal_en held high after completion never restarts
@@ -386,10 +521,11 @@ module tb_taufbsd_cal;
     bit finished;
     logic [5:0] code_before;
     logic [2:0] rc_before;
-    modulator.offset_mv = -3.0;
-    set_rc_sum(240);
+    set_offset(-3.0, 0.65);
+    set_replica(86.0, 0.0);
     calibrate(elapsed, finished);
     check(finished, "held high: calibration finishes");
+    check(rc == 3'(rc_expected(replica_sum())), "held high: rc code");
     code_before = trim_code;
     rc_before = rc;
     cycles(2);
@@ -427,8 +563,8 @@ module tb_taufbsd_cal;
     bit finished;
     logic [5:0] code_before;
     logic [2:0] rc_before;
-    modulator.offset_mv = 7.0;
-    set_rc_sum(270);
+    set_offset(7.0, 0.65);
+    set_replica(97.0, 0.0);
     calibrate(elapsed, finished);
     check(finished, "glitch: calibration finishes");
     drop_enable(10);
@@ -441,7 +577,7 @@ module tb_taufbsd_cal;
     // A 6-cycle pulse starts a calibration and aborts it at once
     code_before = trim_code;
     rc_before = rc;
-    modulator.offset_mv = -9.0;
+    set_offset(-9.0, 0.65);
     after_edge(0.5);
     cal_en = 1'b1;
     #(PERIOD * 6);
@@ -475,8 +611,8 @@ module tb_taufbsd_cal;
     logic done_before;
 
     // A completed calibration to fall back to
-    modulator.offset_mv = 5.0;
-    set_rc_sum(270);
+    set_offset(5.0, 0.65);
+    set_replica(97.0, 0.0);
     calibrate(elapsed, finished);
     drop_enable(10);
     code_before = trim_code;
@@ -485,10 +621,10 @@ module tb_taufbsd_cal;
     done_before = cal_done;
 
     // A second one, with another offset and RC, dropped in the step
-    modulator.offset_mv = -11.0;
-    set_rc_sum(225);
+    set_offset(-11.0, 0.65);
+    set_replica(80.0, 0.0);
     after_edge(0.4);
-    rcmeter.clear_log();
+    clear_replica_log();
     cal_en = 1'b1;
     wait_for_state(state, measurement, bit_index, reached);
     check(reached, {"abort in ", step, ": step reached"});
@@ -505,7 +641,7 @@ module tb_taufbsd_cal;
                                   to_idle));
     check(trim_code == code_before && trim == trim_before, {"abort in ", step, ": trim restored"});
     check(cal_done == done_before, {"abort in ", step, ": cal_done restored"});
-    check(rc == (rc_complete ? 3'(rc_expected(225)) : rc_before),
+    check(rc == (rc_complete ? 3'(rc_expected(replica_sum())) : rc_before),
           $sformatf("abort in %s: rc %0d", step, rc));
     check(calsh == 1'b0 && intrst == 1'b0 && rcm_run == 1'b0 && rcm_dir == 1'b0,
           {"abort in ", step, ": calsh, intrst and rcm_run low"});
@@ -528,21 +664,21 @@ module tb_taufbsd_cal;
 
     // With no earlier calibration, an abort returns to the reset values
     apply_reset();
-    modulator.offset_mv = 9.0;
-    set_rc_sum(225);
+    set_offset(9.0, 0.65);
+    set_replica(80.0, 0.0);
     after_edge(0.4);
-    rcmeter.clear_log();
+    clear_replica_log();
     cal_en = 1'b1;
     wait_for_state(RC_MEASURE, 1, -1, reached);
     drop_enable(6);
     check(trim_code == 6'd0 && cal_done == 1'b0 && rc == 3'd3,
           "abort after reset: reset values kept");
     after_edge(0.4);
-    rcmeter.clear_log();
+    clear_replica_log();
     cal_en = 1'b1;
     wait_for_state(COUNT, -1, 2, reached);
     drop_enable(6);
-    check(trim_code == 6'd0 && cal_done == 1'b0 && rc == 3'(rc_expected(225)),
+    check(trim_code == 6'd0 && cal_done == 1'b0 && rc == 3'(rc_expected(replica_sum())),
           "abort after reset: code and cal_done kept, new rc taken");
 
     // The next rise still calibrates
@@ -555,15 +691,15 @@ module tb_taufbsd_cal;
   task automatic reset_suite();
     int elapsed;
     bit finished, reached;
-    modulator.offset_mv = -8.0;
-    set_rc_sum(300);
+    set_offset(-8.0, 0.65);
+    set_replica(107.0, 0.0);
     calibrate(elapsed, finished);
     drop_enable(8);
     check(finished && rc != 3'd3 && trim_code != 6'd0, "reset: a calibration to clear");
 
-    modulator.offset_mv = 8.0;
+    set_offset(8.0, 0.65);
     after_edge(0.4);
-    rcmeter.clear_log();
+    clear_replica_log();
     cal_en = 1'b1;
     wait_for_state(COUNT, -1, 2, reached);
     after_edge(0.6);
@@ -584,13 +720,13 @@ module tb_taufbsd_cal;
           "reset: idle with reset values after release");
 
     // Reset in the RC tune returns rc to its reset value
-    set_rc_sum(210);
+    set_replica(75.0, 0.0);
     calibrate(elapsed, finished);
     drop_enable(8);
-    check(finished && rc == 3'(rc_expected(210)), "reset in the RC tune: an rc to clear");
-    set_rc_sum(300);
+    check(finished && rc == 3'(rc_expected(replica_sum())), "reset in the RC tune: an rc to clear");
+    set_replica(107.0, 0.0);
     after_edge(0.4);
-    rcmeter.clear_log();
+    clear_replica_log();
     cal_en = 1'b1;
     wait_for_state(RC_MEASURE, 3, -1, reached);
     after_edge(0.5);
@@ -625,10 +761,21 @@ module tb_taufbsd_cal;
   endtask
 
   // Main
-  string suite;
+  string suite, parameter_path;
 
   initial begin
     if (!$value$plusargs("suite=%s", suite)) suite = "offset";
+    if (!$value$plusargs("params=%s", parameter_path))
+      $fatal(1, "no +params=FILE with the model's nominal parameters");
+    model.load_parameters(parameter_path);
+    if (1.0e9 / model.fclk != PERIOD)
+      $fatal(1, "the model's clock is %g Hz, the bench's period %g ns", model.fclk, PERIOD);
+    model.noise_seed = NOISE_SEED;
+    nominal_tau = model.rcm_tau;
+    nominal_vos = model.rcm_vos;
+    $display("model parameters from %s, noise estimate %0.1f nV/rtHz, seed %0d", parameter_path,
+             model.noise * 1.0e9, NOISE_SEED);
+
     apply_reset();
     if (suite == "offset") begin
       offset_suite();

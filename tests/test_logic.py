@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,7 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "taufbsd_cal.sv"
 TB = ROOT / "tb"
-MODELS = [TB / "modulator_model.sv", TB / "rcmeter_model.sv"]
+MODELS = [ROOT / "model" / "taufbsd_model.sv"]
+NOMINAL = ROOT / "tests" / "cases" / "model_params_nominal.txt"
 
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 
@@ -30,7 +32,19 @@ def compile_bench(output, sources, options=()):
     return output
 
 
-def run_bench(vvp_file, *plusargs):
+def model_input(folder, parameters=NOMINAL):
+    """The model's input from a parameter file, as the signoff bench writes it."""
+    output = folder / "model_nominal.in"
+    result = subprocess.run([sys.executable, str(TB / "model_input.py"), str(parameters), str(output)],
+                            capture_output=True, text=True, cwd=ROOT)
+    return result, output
+
+
+def run_bench(vvp_file, *plusargs, with_model=True):
+    if with_model:
+        inputs, parameters = model_input(vvp_file.parent)
+        assert inputs.returncode == 0, inputs.stdout + inputs.stderr
+        plusargs = (f"+params={parameters}", *plusargs)
     result = subprocess.run([tool("vvp"), "-n", str(vvp_file), *plusargs],
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -65,7 +79,7 @@ def test_sequence_suite(tmp_path):
 
 def test_reset(tmp_path):
     vvp_file = compile_bench(tmp_path / "reset.vvp", [RTL, TB / "tb_taufbsd_cal_reset.sv"])
-    output = run_bench(vvp_file)
+    output = run_bench(vvp_file, with_model=False)
     assert figure(output, "unknowns") == 0
 
 
@@ -73,10 +87,39 @@ def test_unknown_suite_fails(tmp_path):
     vvp_file = compile_bench(tmp_path / "cal_short.vvp",
                              [RTL, *MODELS, TB / "tb_taufbsd_cal.sv"],
                              ["-DTB_COUNT_LEN=64"])
-    result = subprocess.run([tool("vvp"), "-n", str(vvp_file), "+suite=none"],
+    _, parameters = model_input(tmp_path)
+    result = subprocess.run([tool("vvp"), "-n", str(vvp_file), f"+params={parameters}", "+suite=none"],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert SUMMARY.search(result.stdout).group(2) != "0"
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    result, output = model_input(tmp_path, tmp_path / "absent.txt")
+    assert result.returncode != 0 and "No such file" in result.stderr
+    assert not output.exists()
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(NOMINAL.read_text().replace("rcm_tau ", "rcm_tau x"))
+    result, output = model_input(tmp_path, garbled)
+    assert result.returncode != 0 and "rcm_tau" in result.stderr
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("plusarg", [None, "absent.in", "garbled.in"])
+def test_bench_without_model_input_fails(tmp_path, plusarg):
+    vvp_file = compile_bench(tmp_path / "cal_short.vvp",
+                             [RTL, *MODELS, TB / "tb_taufbsd_cal.sv"],
+                             ["-DTB_COUNT_LEN=64"])
+    (tmp_path / "garbled.in").write_text("fclk 128e6\nvcm 0.6\n")
+    command = [tool("vvp"), "-n", str(vvp_file), "+suite=sequence"]
+    if plusarg:
+        command.append(f"+params={tmp_path / plusarg}")
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "failures = 0" not in result.stdout
 
 
 @pytest.mark.parametrize("count_len", [8192, 512])
