@@ -109,10 +109,9 @@ xmrepnp rn calshbb hn vdd sg13_lv_pmos w=900u l=0.5u ng=90
 * The two replicas meet at csh, not at vcm, because vcm is the CMFB
 * reference of both integrators. Tied to vcm, the replica switches' charge
 * and the virtual grounds' own common mode moved it by up to 26 mV during the
-* short. csh is held at vcm between calibrations, so the replicas join the
-* switch nodes without a charge step.
-xmcshn csh calshb vcm vss sg13_lv_nmos w=1u l=0.5u ng=1
-xmcshp csh calshd vcm vdd sg13_lv_pmos w=2u l=0.5u ng=1
+* short. csh floats between calibrations, so the charge that the replica
+* switches leave on it when they open is taken back when they close again. A
+* gate that held csh at vcm passed that charge to vcm (+15 mV at tt).
 
 * DAC resistors, 12 units, crossed so the DAC subtracts
 xrdacp1 d1p ep1 vss rppd w=2u l=6.115u b=0
@@ -143,14 +142,20 @@ xrdacn12 en11 vgp vss rppd w=2u l=6.115u b=0
 * Rg, 546 kohm a side from the second integrator, crossed like the DAC so the
 * feedback is negative. It sets g = (w0 T)^2 = 0.0032 with C1 and R21 C2, which
 * puts the NTF zeros at +/-1.155 MHz. Four equal units of 136.5 kohm.
-* Rg opens during the calibration short. With Rg the loop's DC gain is finite
-* and a small DC input locks the density at 0.5 (model: 0.55 mV of offset read
-* as under the search's 0.37 mV threshold), so the search runs on the plain
-* second-order loop. Ron of a few kohm is under 1% of Rg.
-xmrgpn x2p calshbb rgp0 vss sg13_lv_nmos w=1u l=0.5u ng=1
-xmrgpp x2p calshd rgp0 vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xmrgnn x2n calshbb rgn0 vss sg13_lv_nmos w=1u l=0.5u ng=1
-xmrgnp x2n calshd rgn0 vdd sg13_lv_pmos w=2u l=0.5u ng=1
+* During the calibration short Rg's x2 end moves from x2 to csh. With x2 in
+* the loop its DC gain is finite and a small DC input locks the density at 0.5
+* (model: 0.55 mV of offset read as under the search's threshold), so the
+* search runs on the plain second-order loop. Tied to csh, Rg still carries
+* the OTA offset's current, as in conversion. 4/8 um keeps Ron under 1% of Rg
+* at ss, 1.08 V and -30 C.
+xmrgpn x2p calshbb rgp0 vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmrgpp x2p calshd rgp0 vdd sg13_lv_pmos w=8u l=0.5u ng=1
+xmrgcpn rgp0 calshd csh vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmrgcpp rgp0 calshbb csh vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xmrgnn x2n calshbb rgn0 vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmrgnp x2n calshd rgn0 vdd sg13_lv_pmos w=8u l=0.5u ng=1
+xmrgcnn rgn0 calshd csh vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmrgcnp rgn0 calshbb csh vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xrgp1 rgp0 rgp1 vss rppd w=0.5u l=268.6u b=0
 xrgp2 rgp1 rgp2 vss rppd w=0.5u l=268.6u b=0
 xrgp3 rgp2 rgp3 vss rppd w=0.5u l=268.6u b=0

@@ -324,3 +324,56 @@ modulator deck.
      - Goes with CS1.
      - Not covered yet. The cal bench of the model will read the common
        modes at cal_done.
+
+The model showed that the resonator's dead zone biased the offset search
+(see the design failure notes). Rg's far end was first opened during the
+calibration short and then, after this review, moved from x2 to csh there.
+The review read the change on the extracted integ1, ran the cal bench at
+every corner with ten samples, ran the model with the logic on the block
+parameters of single samples, and ran short transistor transients of the
+switch and the calsh edges.
+
+.. list-table:: Review of the calibration loop change
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RG1
+     - With Rg open the search no longer sees the OTA offset or the
+       comparator offset through Rg, which conversion adds at about 1/55 of
+       each. On the block parameters of ff_cold sample 5 (comparator offset
+       -7.7 mV) with the untrimmed offset moved by +0.29 mV the search landed
+       at +0.573 mV, and with a comparator offset of -25 mV (2.5 sigma of the
+       plan's 10 mV budget) at ss_hot +0.865 mV.
+     - serious
+     - During the short Rg's far end moves to csh, so the OTA offset's
+       current through Rg is the same in both modes. The comparator offset
+       term remains, 0.14 mV at the largest sample offset seen.
+     - The cal bench at every corner and sample, with the comparator term
+       in the printed residual.
+   * - RG2
+     - The search kept a trial bit up to +0.415 mV on the nominal
+       parameters, because an integer count of at most 4096 + 3 switches
+       near 3.5 counts. The window was -0.235 to +0.415 mV, not centred.
+     - minor
+     - The margin is now 2 ones (switching near 2.5 counts, 0.31 mV), which
+       centres the window at the nominal step.
+     - The logic bench's offset suite and the cal bench.
+   * - RG3
+     - The 1/2 um gate reached 16.1 kohm at ss, 1.08 V and -30 C, 3.3% of Rg
+       with bcs passives, which moves the NTF zeros to 1.136 MHz. A
+       behavioral loop with that resistance read 58.85 dB against 58.38 dB.
+     - minor
+     - The gate at x2 is 4/8 um.
+     - The block benches measure Rg with the switch at vcm.
+   * - RG4
+     - With Rg open during the short, make trim-modes read a 0.9 to 1.1%
+       mode ratio error that the closed loop does not have, because its
+       calibration pass saw a different noise gain.
+     - minor
+     - Goes with RG1.
+     - make trim-modes.

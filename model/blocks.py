@@ -846,12 +846,18 @@ def analyse_integrators(folder, start_folder, corner, log):
     # Rin during the short: the current that the replica brings into each
     # virtual ground is what the DAC, Rg and C1 leave unbalanced. The same
     # balance in conversion must give the input path that vip measures.
-    def balance(where, label, capacitor):
+    # During the short Rg's far end is on csh, so its current there is
+    # taken from the node voltages.
+    def balance(where, label, capacitor, rg_from_csh=False):
         path = os.path.join(where, f"ac_{label}.txt")
         point = at_frequency(read_complex(path, AC_NAMES), R_FREQUENCY, path)
         omega = 2 * math.pi * R_FREQUENCY
-        rest_p = point["i(vdn)"] + point["i(vx2n)"] - 1j * omega * capacitor * (point["v(xdut.vgp)"] - point["v(x1n)"])
-        rest_n = point["i(vdp)"] + point["i(vx2p)"] - 1j * omega * capacitor * (point["v(xdut.vgn)"] - point["v(x1p)"])
+        rg_p, rg_n = point["i(vx2n)"], point["i(vx2p)"]
+        if rg_from_csh:
+            rg_p = rg_p + (point["v(xdut.csh)"] - point["v(xdut.vgp)"]) / figures["r_g"]
+            rg_n = rg_n + (point["v(xdut.csh)"] - point["v(xdut.vgn)"]) / figures["r_g"]
+        rest_p = point["i(vdn)"] + rg_p - 1j * omega * capacitor * (point["v(xdut.vgp)"] - point["v(x1n)"])
+        rest_n = point["i(vdp)"] + rg_n - 1j * omega * capacitor * (point["v(xdut.vgn)"] - point["v(x1p)"])
         return point, -rest_p, -rest_n
 
     point, into_p, into_n = balance(folder, "conv_ref", c1[3])
@@ -862,7 +868,7 @@ def analyse_integrators(folder, start_folder, corner, log):
         if abs(balance_r.real / direct_r.real - 1) > KCL_TOLERANCE:
             raise MeasurementError(f"the current balance gives {balance_r.real:.1f} ohm for the input path "
                                    f"that measures {direct_r.real:.1f} ohm (side {'pn'[side]})")
-    point, into_p, into_n = balance(start_folder, "cal_ref", c1[START_CODE])
+    point, into_p, into_n = balance(start_folder, "cal_ref", c1[START_CODE], rg_from_csh=True)
     replica = [(point["v(xdut.csh)"] - point["v(xdut.vgp)"]) / into_p, (point["v(xdut.csh)"] - point["v(xdut.vgn)"]) / into_n]
     figures["r_in_cal"] = float(np.mean([value.real for value in replica]))
     notes.append(f"input path at 1 kHz {measured[0].real:.1f} and {measured[1].real:.1f} ohm, by the balance "

@@ -53,8 +53,8 @@ module taufbsd_model (
   // Coefficients of the present rc code, mode and trim code
   real r_in, c1_now, c2_now, share, ota1_tau, ota2_tau, ieq;
 
-  // Rg's conductance, zero during calsh because its switches open there
-  real g_now;
+  // 1 when Rg's far end is on x2, 0 during calsh, when it is on csh
+  real x2_to_rg;
   int  mode_rc = -1, mode_calsh = -1, mode_trim = -1;
 
   // Step of each substep length: columns q1, x1, q2, x2, vin, vdac, then the
@@ -76,7 +76,7 @@ module taufbsd_model (
     real vg1, vg2;
     vg1 = q1 - x1;
     vg2 = (q2 - x2 - share * vdac) / (1.0 + share);
-    dq1 = ((vin - vg1) / r_in - (vdac + vg1) / r_dac1 - (x2 + vg1) * g_now + i_eq) / c1_now;
+    dq1 = ((vin - vg1) / r_in - (vdac + vg1) / r_dac1 - (x2 * x2_to_rg + vg1) / r_g + i_eq) / c1_now;
     dx1 = (ota1_gain * (vg1 - vos) - x1) / ota1_tau;
     dq2 = ((x1 - vg2) / r_21 - (vdac + vg2) / r_dac2) / c2_now;
     dx2 = (ota2_gain * vg2 - x2) / ota2_tau;
@@ -90,9 +90,10 @@ module taufbsd_model (
   //   V(c) / r_dac1 = ieq(c) - vos (1/r_in_conv + 1/r_dac1 + 1/r_g).
   // We solve it for ieq, which holds the trim current and every resistor and
   // DAC mismatch and is the same in both modes. During calsh the OTA offset
-  // then drives vos / r_in_cal instead of vos / r_in_conv and Rg is open, which
-  // is the whole difference between the offset the search nulls and the one
-  // conversion sees.
+  // then drives vos / r_in_cal instead of vos / r_in_conv, which is the whole
+  // difference between the offset the search nulls and the one conversion
+  // sees, beside the comparator offset that x2's mean carries through Rg in
+  // conversion only.
   function automatic real offset_current(input int code);
     return offset_mv[code] * 1.0e-3 / r_dac1 + ota1_vos * (1.0 / r_in_conv + 1.0 / r_dac1 + 1.0 / r_g);
   endfunction
@@ -229,7 +230,7 @@ module taufbsd_model (
   task automatic set_mode(input int code, input int shorted, input int trim_value);
     if (code == mode_rc && shorted == mode_calsh && trim_value == mode_trim) return;
     r_in   = shorted ? r_in_cal : r_in_conv;
-    g_now  = shorted ? 0.0 : 1.0 / r_g;
+    x2_to_rg = shorted ? 0.0 : 1.0;
     c1_now = c1[code];
     c2_now = c2[code];
     share  = cd[code] / c2[code];

@@ -10,7 +10,7 @@
 
 module taufbsd_cal #(
     parameter int COUNT_LEN       = 8192,
-    parameter int THRESHOLD_EXTRA = 3,
+    parameter int THRESHOLD_EXTRA = 2,
     parameter int RC_THRESHOLD_0  = 305,
     parameter int RC_THRESHOLD_1  = 283,
     parameter int RC_THRESHOLD_2  = 263,

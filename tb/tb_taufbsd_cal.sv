@@ -10,7 +10,7 @@ module tb_taufbsd_cal;
 `else
   localparam int COUNT_LEN = 8192;
 `endif
-  localparam int THRESHOLD_EXTRA = 3;
+  localparam int THRESHOLD_EXTRA = 2;
 
   localparam realtime PERIOD = 7.8125;
   localparam real FULL_SCALE = 0.5;
@@ -18,10 +18,10 @@ module tb_taufbsd_cal;
   localparam int NOISE_SEED = 1;
   int rc_thresholds[7] = '{305, 283, 263, 246, 231, 218, 206};
 
-  // Near zero the model's loop reads a DC input between about 0.2 and 0.7 mV
-  // up to 0.3 mV low, because the mean of x2 takes up part of it through Rg,
-  // and an 8192-cycle count scatters by about one count (0.12 mV).
-  localparam real DEAD_ZONE_MV = 0.3;
+  // During the short Rg's far end sits on csh, so the loop has no dead zone
+  // near zero. An 8192-cycle count scatters by about one count (0.12 mV), and
+  // the integer compare moves the switching point half a count (0.06 mV) up.
+  localparam real ROUNDING_MV = 0.061;
   localparam real COUNT_ERROR_MV = 0.12;
 
   // Must match the encoding inside taufbsd_cal
@@ -360,7 +360,7 @@ module tb_taufbsd_cal;
     if (elapsed > longest_cycles) longest_cycles = elapsed;
 
     band_low = threshold_mv() - COUNT_ERROR_MV;
-    band_high = threshold_mv() + DEAD_ZONE_MV + COUNT_ERROR_MV;
+    band_high = threshold_mv() + ROUNDING_MV + COUNT_ERROR_MV;
     expected = code_expected();
     lowest = 32;
     highest = -33;

@@ -98,9 +98,8 @@ def test_calibration_trims_a_known_offset(compiled, nominal, untrimmed, expected
 
 
 def test_calibration_sees_the_ota_offset_through_its_own_resistance(compiled, nominal):
-    # Rg is open during the short, so 15 mV of OTA offset reads Rdac1/Rg of it
-    # (0.275 mV) higher there. With r_in_cal 5% under r_in_conv it reads a
-    # further 0.79 mV lower, so the search ends one code higher.
+    # With r_in_cal 5% under r_in_conv, 15 mV of OTA offset reads 0.79 mV
+    # lower during the short, so the search ends one code higher.
     base = with_offset(nominal, 7.38, ota1_vos=0.015)
     assert calibrate(compiled, base, "cal_same").last("trim_code") == -12
     lower = base.replace(r_in_cal=9.5e3)
