@@ -10,10 +10,9 @@ from meas.common import MeasurementError  # noqa: E402
 from meas.sndr import sndr  # noqa: E402
 from model import model  # noqa: E402
 
-# The schedule of sndr_tr, in clock periods from t = 0: reset until 4.5, cal_en
-# from 8.5 until 440.5, which aborts the calibration once the RC tune is done
-# and keeps its code, then 100 cycles before the record. The first 2048 cycles
-# of the phase 0 and 90 records are therefore the transistor bench's records.
+# In clock periods from t = 0: reset until 4.5, cal_en from 8.5 until 440.5,
+# which aborts the calibration once the RC tune is done at every corner and
+# keeps its code, then 100 cycles before the record.
 RESET_END = 4.5
 CAL_RISE = 8.5
 CAL_FALL = 440.5
@@ -68,7 +67,7 @@ def main():
     print(f"model_cycles = {len(runs) * (SKIP + RECORD)}")
     print(f"rc_code = {code}")
     print(f"sndr_median_db = {statistics.median(figures):.4g}")
-    print(f"model, two pooled 2048-cycle records at tone phases 0 and 90 degrees, timed as in sndr_tr: {short:.2f} dB")
+    print(f"model, two pooled 2048-cycle records at tone phases 0 and 90 degrees (the first 2048 cycles of those records): {short:.2f} dB")
     print(f"sndr_two_records_db = {short:.4g}")
     print(f"sndr_db = {min(figures):.4g}")
     return 0

@@ -11,7 +11,10 @@ from meas import sndr  # noqa: E402
 from meas.common import MeasurementError  # noqa: E402
 from model import model  # noqa: E402
 
-SETTLE = 540  # cycles: reset, RC tune, abort and 100 cycles of settling
+# cycles: reset, RC tune, abort and 100 cycles of settling. The tune ends 280
+# cycles after cal_en rises at tt, and this bench runs at tt only.
+ABORT = 340.5
+SETTLE = 440
 RECORD = 2048
 
 DECK = """sndr record at tone phase {phase} degrees
@@ -35,7 +38,7 @@ rtb5 t5 tb5 1
 
 * reset, then an RC tune that cal_en aborts once the tune is done
 vreset reset 0 pwl(0 {{vdd}} {{4.5*period}} {{vdd}} {{4.5*period+tedge}} 0)
-vcal cal_en 0 pwl(0 0 {{8.5*period}} 0 {{8.5*period+tedge}} {{vdd}} {{440.5*period}} {{vdd}} {{440.5*period+tedge}} 0)
+vcal cal_en 0 pwl(0 0 {{8.5*period}} 0 {{8.5*period+tedge}} {{vdd}} {{{abort}*period}} {{vdd}} {{{abort}*period+tedge}} 0)
 
 * the shunt gives the bank plates behind open switches a DC path
 .options method=gear reltol=1e-3 abstol=1e-10 itl4=40 rshunt=1e12
@@ -60,7 +63,7 @@ def model_sndr(folder):
     # the noise seeds of the sndr bench's records at these phases
     jobs = [(f"tone{phase}", SETTLE + RECORD, seed,
              dict(source=model.Source(amplitude=parameters["vref"] / 2, frequency=250e3, phase=phase),
-                  cal_rise=8.5, cal_fall=440.5, reset_end=4.5))
+                  cal_rise=8.5, cal_fall=ABORT, reset_end=4.5))
             for phase, seed in ((0, 1), (90, 3))]
     runs = model.run_all(vvp, parameters, model_dir, jobs)
     print(f"sndr_tr: model rc code {runs[0].last('rc')}, input noise {parameters['noise'] * 1e9:.1f} nV/rtHz (an estimate)")
@@ -76,7 +79,7 @@ def main():
         run_dir = os.path.join(folder, f"phase{phase}")
         deck = DECK.format(phase=phase, header=os.environ["SIGNOFF_HEADER"],
                            netlist=os.environ["SIGNOFF_NETLIST"], fixture=expand(os.path.join(root, "bench", "modulator.inc"), root, provided),
-                           stop=SETTLE + RECORD)
+                           stop=SETTLE + RECORD, abort=ABORT)
         runs.append((phase, run_dir) + start_linked(root, run_dir, deck))
     try:
         figure_model = model_sndr(folder)
