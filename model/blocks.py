@@ -933,41 +933,6 @@ def write_parameters(path, values, comment):
     return path
 
 
-def read_parameters(path):
-    """The parameter file as a dict, raising on any departure from its format."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as err:
-        raise MeasurementError(f"{path}: {err}") from err
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        name, entries = fields[0], fields[1:]
-        if name not in PARAMETERS:
-            raise MeasurementError(f"{path}:{number}: unknown name {name}")
-        if name in values:
-            raise MeasurementError(f"{path}:{number}: {name} appears twice")
-        if len(entries) != PARAMETERS[name]:
-            raise MeasurementError(f"{path}:{number}: {name} takes {PARAMETERS[name]} values, not {len(entries)}")
-        if name in TEXT_PARAMETERS:
-            values[name] = entries[0]
-            continue
-        try:
-            numbers = [int(entry) if name in INTEGER_PARAMETERS else float(entry) for entry in entries]
-        except ValueError as err:
-            raise MeasurementError(f"{path}:{number}: {err}") from err
-        if not all(math.isfinite(value) for value in numbers):
-            raise MeasurementError(f"{path}:{number}: {name} has a value that is not finite")
-        values[name] = numbers if PARAMETERS[name] > 1 else numbers[0]
-    missing = [name for name in PARAMETERS if name not in values]
-    if missing:
-        raise MeasurementError(f"{path}: missing {', '.join(missing)}")
-    return values
-
-
 def check(values):
     """Sanity of every figure against its design value."""
     for name, (design, spread) in SANE.items():
