@@ -6,13 +6,18 @@
 * Calibration short buffers. calshd and calshbb are driven side by side
 * from calsh rather than one after the other, so the n and p gates of the
 * pin and replica switches move together and their charges cancel. In
-* series they left about 160 fC on the virtual grounds at each edge.
+* series they left about 160 fC on the virtual grounds at each edge. Each
+* line carries about 5 pF of switch gates. The release edge (calsh falling) is
+* driven hard, so its common-mode kick has died out before the next decision.
+* The engaging edge stays slow, because it comes with the integrator reset,
+* whose own kick a fast short makes worse (x1 common mode +6 to +8 mV one
+* cycle later at ss with both edges fast).
 xmcalbn calshb calsh vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmcalbp calshb calsh vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xmcaldn calshd calshb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmcalbp calshb calsh vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xmcaldn calshd calshb vss vss sg13_lv_nmos w=16u l=0.13u ng=2
 xmcaldp calshd calshb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 xmcalbbn calshbb calsh vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xmcalbbp calshbb calsh vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xmcalbbp calshbb calsh vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4
 
 * other control buffers
 xmrstbn intrstb intrst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -312,10 +312,11 @@ modulator deck.
        and 5.3 mV at ff_cold. Both common modes follow, and start-up reads
        3.60 us at tt and 3.50 us at ff_cold.
      - serious
-     - Not made yet. csh left floating would take the charge back at the
-       next close.
-     - The modulator bench at every corner. The row stays on the pending
-       list.
+     - The hold gate is gone and csh floats between calibrations, so the
+       charge comes back at the next close. The release edge of the short is
+       driven hard, because at ss its slow edge put a 6 mV dip on x1's
+       common mode at the next decision.
+     - The modulator bench at every corner.
    * - CS2
      - A normal calibration ends by dropping calsh in the same way, so
        cal_done rises 16 cycles later while the common modes are still 12 to

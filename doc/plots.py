@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves from the run folders of one CI run: python3 doc/plots.py [BUILD] [OUT]."""
+"""Datasheet curves from the run folders of one CI run: python3 doc/plots.py [BUILD] [OUT], or --table [BUILD]."""
 
 import os
 import re
@@ -225,7 +225,49 @@ def cal_trajectory(build, out, commit):
 PLOTS = [trim_transfer, loop_gains, output_spectrum, sndr_level, dc_transfer, cal_trajectory]
 
 
+# electrical characteristics for the datasheet, printed
+
+ROWS = (
+    ("offset_trimmed", "Offset after trim, magnitude", "10 samples a corner", "mV", "model"),
+    ("offset_untrimmed", "Offset before trim, magnitude", "10 samples a corner", "mV", "extracted integ1"),
+    ("trim_step_min", "Trim step, smallest of 63", "", "mV", "extracted integ1"),
+    ("trim_step_max", "Trim step, largest of 63", "", "mV", "extracted integ1"),
+    ("sndr", "SNDR, -6 dBFS 250 kHz, worst of 8 records", "after the RC tune", "dB", "model"),
+    ("sndr_transistor", "SNDR, -6 dBFS 250 kHz, two 2048-cycle records", "after the RC tune", "dB", "transistors"),
+    ("dc_transfer", "DC error, worst of -0.75, 0, +0.75 FS", "sinc2 reads", "mV", "transistors"),
+    ("model_agreement", "Density at +0.25 FS, transistors against model", "input-referred", "mV", "transistors and model"),
+    ("cal_time", "Calibration time, cal_en to cal_done", "", "us", "model with the logic"),
+    ("startup", "Start-up after a 1 us supply ramp", "", "us", "transistors"),
+    ("power", "Power, every pin", "1.2 V, 27 C", "mW", "transistors"),
+    ("ota1_ugf", "First loop unity-gain frequency", "rc codes 0 and 7", "MHz", "extracted integ1"),
+    ("ota1_pm", "First loop phase margin", "rc codes 0 and 7", "deg", "extracted integ1"),
+    ("ota2_pm", "Second loop phase margin", "rc codes 0 and 7", "deg", "schematic"),
+)
+
+
+def characteristics(build):
+    """Min, typical (tt, the median over samples) and max of every row of the CI run, as a table."""
+    import csv
+    import statistics
+
+    with open(os.path.join(build, "signoff", "taufbsd", "spec", "values.csv")) as handle:
+        values = list(csv.DictReader(handle))
+    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
+    for row, name, conditions, unit, source in ROWS:
+        found = [(entry["where"], float(entry["value"])) for entry in values if entry["row"] == row and entry["value"]]
+        if not found:
+            raise ValueError(f"{row}: no values in values.csv")
+        typical = [value for where, value in found if where.split()[0] == "tt"]
+        numbers = [value for _, value in found]
+        cells = [f"{min(numbers):.4g}", f"{statistics.median(typical):.4g}" if typical else "", f"{max(numbers):.4g}"]
+        lines.append(f"| {name} | {conditions} | {' | '.join(cells)} | {unit} | {source} |")
+    return "\n".join(lines)
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "--table":
+        print(characteristics(argv[2] if len(argv) > 2 else "build"))
+        return 0
     build = argv[1] if len(argv) > 1 else "build"
     out = argv[2] if len(argv) > 2 else "doc"
     commit = os.environ.get("PLOT_COMMIT", "this tree")

@@ -313,6 +313,22 @@ within 5 mV. The next step is to leave csh floating, so that the charge the
 switches leave at opening is taken back at the next close. This was the third
 recorded attempt, and the row stays on the pending list.
 
+## Start-up: the short's edges (fourth attempt)
+
+Left floating, csh takes back at the next close the charge that the replica
+switches leave on it, and the tt and ff_cold modulator runs started up in
+0.54 and 0.47 us (signoff sim of the modulator bench, extracted integ1).
+ss_cold and ss_hot still read 3.48 us. At the abort the 5 pF of switch gates
+on calshd and calshbb moved within a few ns at ss, so x1's common mode dipped
+by 6.1 to 6.5 mV one cycle later, just as the next decision sampled it, and
+recovered a cycle after that. With both edges driven hard the release was
+clean, but the engaging edge, which comes with the integrator reset, then
+overshot by 6 to 8 mV one cycle later. The release edge is now driven hard
+(16 and 32 um) and the engaging edge stays as it was. Scratch runs of the
+modulator deck over the first 720 cycles read 0.54, 0.34, 0.48 and 0.47 us at
+tt, ss_cold, ss_hot and ff_cold, with x1's common mode within -2.9 to +4.5 mV
+of its final value around the tune and the abort.
+
 ## Second integrator reset stepped x2 by 5 mV
 
 When the PMOS reset switches of integ2 open they leave charge on its virtual
@@ -351,17 +367,18 @@ disagree.
 
 The first cal runs on the model landed up to 0.69 mV from zero at a tt
 mismatch sample, against a window of -0.28 to +0.37 mV that the search
-threshold (+3 ones in 8192, 0.366 mV) should give. Rg makes the loop's DC gain
-finite, so the mean of x2 can take up a small DC input through Rg and the
-density locks at 0.5. On the nominal parameters the model read 0.6 mV as 0.46
-mV and inputs up to about 0.2 mV as zero, and a sweep of the untrimmed offset
-moved the search's switching point from 0.366 mV to about 0.55 mV. With Rg
-removed in the same sweep it switched exactly at the threshold. Rg now opens
-during the calibration short through a small transmission gate at its x2 end,
-gated like the pin switches, so the search runs on the plain second-order
-loop and conversion keeps the resonator. Three tt samples then read 0.05 to
-0.37 mV (cal bench, model on block parameters from the extracted integ1), and
-the drawn integ1 passed DRC, LVS and loop1 again (532.3 MHz at ss_hot). The
-offsets that Rg carries only in conversion (the OTA offset through Rg, and the
-comparator offset through x2's mean) are about 1.8% of each and are in the
-model's residual.
+threshold should give. Rg makes the loop's DC gain finite, so the mean of x2
+can take up a small DC input through Rg and the density locks at 0.5. On the
+nominal parameters the model read 0.6 mV as 0.46 mV and inputs up to about
+0.2 mV as zero, and a sweep of the untrimmed offset moved the search's
+switching point from 0.366 mV to about 0.55 mV. With Rg removed in the same
+sweep it switched at the threshold. Rg's far end first opened during the
+short. The review of that change (RG1 to RG4 in the design review) found
+that the search then missed the OTA offset's current through Rg, so Rg's far
+end now moves from x2 to csh during the short, and that an integer count of
+at most 4096 + 3 switches near 3.5 counts, so the margin is now 2 ones. The
+cal bench then read 0.003 to 0.509 mV over the four corners and ten samples
+each (model on block parameters from the extracted integ1, signoff sim of the
+cal bench). The largest is a 0.73 mV step at ss_hot landing at its bottom
+edge with 0.07 mV of comparator offset through Rg, which the search cannot
+see. The drawn integ1 passed DRC, LVS and loop1 again (532.3 MHz at ss_hot).
