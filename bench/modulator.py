@@ -26,7 +26,8 @@ SETTLE = 50
 READ = 127  # sinc2 of two 64-cycle boxcars
 STAIRCASE = (-0.75, 0.0, 0.75)
 AGREE_FS = 0.25
-AGREE_SETTLE = 100
+# a step settles in about 20 cycles, as the staircase's 50 show
+AGREE_SETTLE = 50
 AGREE_COUNT = 400
 TRIM_CODES = (-32, 0, 31)
 CM_WINDOW = 100

@@ -11,10 +11,10 @@ from meas import sndr  # noqa: E402
 from meas.common import MeasurementError  # noqa: E402
 from model import model  # noqa: E402
 
-# cycles: reset, RC tune, abort and 100 cycles of settling. The tune ends 280
+# cycles: reset, RC tune, abort and 100 cycles of settling. The tune ends 330
 # cycles after cal_en rises at tt, and this bench runs at tt only.
-ABORT = 340.5
-SETTLE = 440
+ABORT = 380.5
+SETTLE = 480
 RECORD = 2048
 
 DECK = """sndr record at tone phase {phase} degrees
