@@ -167,7 +167,7 @@ input-hd3) and the schematic elsewhere.
 
 | Target | What it shows | Result |
 |---|---|---|
-| make trim-modes | Trim step in conversion and in calibration (review finding DR6) | Ratio of the two steps 99.98% at tt, 100.18% at ss_cold, 100.21% at ss_hot, 99.70% at ff_cold. The largest error a calibrated code carries into conversion is 0.056 mV (run before the replicas met at their own node) |
+| make trim-modes | Trim step in conversion and in calibration (review findings DR6 and RG4) | Ratio of the two steps 99.98% at tt, 100.19% at ss_cold, 100.22% at ss_hot, 99.70% at ff_cold. The largest error a calibrated code carries into conversion is 0.056 mV (ff_cold) |
 | make trim-sweep | Every trim code by its own operating point, against the superposition that the trim bench uses | Smallest and largest step 0.648 and 0.651 mV at tt, 0.699 and 0.706 at ss_cold, 0.709 and 0.715 at ss_hot, 0.589 and 0.591 at ff_cold, within 0.0002 mV of the superposition at every corner. The trim bench also checks three codes directly in every run |
 | make input-hd3 | HD3 of the input network at -6 dBFS and 250 kHz, read on x1 with the OTA holding the virtual grounds (FC9) | -87.6 dBc at tt, -76.9 at ss_cold, -85.4 at ss_hot, -89.4 at ff_cold, against -70 dBc. Rerun at ss_cold after the pin switch was widened to 450/900 um: -75.9 dBc |
 | make bias | Ratio error of every bias mirror at its real load (FC3) | Trim mirror -0.05 to -0.23%, OTA mirrors -0.30 to -0.72% (run of the previous round, block unchanged) |
