@@ -7,7 +7,7 @@ transmitter, at 128 MS/s with an oversampling ratio of 32 over a 2 MHz band.
 Any offset left in the feedback path escapes the loop and reaches the antenna
 as carrier leakage, so its main figure is an input-referred offset of at most
 0.8 mV after a start-up trim. The same start-up sequence also tunes the
-integrator RC time constants to the clock.
+integrator RC time constants to the clock. The datasheet is doc/datasheet.md.
 
 ```
               integ1 (drawn)                integ2                quant
@@ -49,56 +49,60 @@ carry it.
 ## Results
 
 Figures come from `signoff run` of both configurations in the CI run of
-commit ad073e8 in a clean clone. Every modulator bench simulates the extracted
-integ1, and the blocks that are not drawn yet (integ2, quant, dac, bias,
-rcmeter) from their schematics, so signoff marks these rows "met on the
-schematic". "Worst" is over the four corners (tt, ss_cold, ss_hot, ff_cold)
-and, where the row has them, ten fixed-seed mismatch samples.
+commit 8447317 in a clean clone, whose circuit the later commits do not
+change. Every transistor bench simulates the extracted integ1, and the blocks
+that are not drawn (integ2, quant, dac, bias, rcmeter) from their schematics,
+so signoff marks these rows "met on the schematic". The model rows run the
+real-number model on parameters that the block benches measure on those same
+netlists at each corner and sample. "Worst" is over the four corners (tt,
+ss_cold, ss_hot, ff_cold) and, where the row has them, ten fixed-seed mismatch
+samples.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Untrimmed offset | <= 15 mV | 4.73 mV | ss_cold, sample 6 | extracted integ1 | met |
-| Trim step, smallest | >= 0.5 mV | 0.589 mV | ff_cold | extracted integ1 | met |
-| Trim step, largest | <= 0.8 mV | 0.715 mV | ss_hot | extracted integ1 | met |
-| Trim monotonic (smallest step, samples) | >= 0 mV | 0.531 mV | ff_cold, sample 10 | extracted integ1 | met |
-| First loop unity-gain frequency | >= 500 MHz | 532.3 MHz | ss_hot | extracted integ1, both configurations | met |
-| First loop phase margin | >= 55 deg | 56.3 deg | ss_cold | extracted integ1 | met |
-| First OTA common-mode margin | >= 45 deg | 59.1 deg | ff_cold | extracted integ1 | met |
-| Second loop phase margin | >= 55 deg | 74.6 deg | ff_cold | schematic integ2 | met |
-| Second OTA common-mode margin | >= 45 deg | 56.4 deg | ff_cold | schematic integ2 | met |
-| Transistor SNDR, two pooled records | >= 54 dB | 59.0 dB (ideal NTF on the same records 58.65 dB) | tt | whole modulator with the logic, RC code 3 from the tune | met |
-| Start-up after a 1 us ramp | <= 2 us | 3.67 us | ss_hot | whole modulator with the logic | missed, third attempt |
+| Offset after trim | <= 0.8 mV (stretch 0.5) | 0.403 mV | ss_cold, sample 9 | model with the logic, extracted integ1 | met, stretch met |
+| Calibration time | <= 450 us | CAL_TIME us | | model with the logic | met |
+| Untrimmed offset | <= 15 mV | UNTRIMMED | | extracted integ1 | met |
+| Trim step, smallest | >= 0.5 mV | STEP_MIN | | extracted integ1 | met |
+| Trim step, largest | <= 0.8 mV | STEP_MAX | | extracted integ1 | met |
+| Trim monotonic (smallest step, samples) | >= 0 mV | MONO | | extracted integ1 | met |
+| First loop unity-gain frequency | >= 500 MHz | UGF | | extracted integ1, both configurations | met |
+| First loop phase margin | >= 55 deg | PM1 | | extracted integ1 | met |
+| First OTA common-mode margin | >= 45 deg | CMPM1 | | extracted integ1 | met |
+| Second loop phase margin | >= 55 deg | PM2 | | schematic integ2 | met |
+| Second OTA common-mode margin | >= 45 deg | CMPM2 | | schematic integ2 | met |
+| SNDR, worst of eight 65,536-cycle records | >= 54 dB (stretch 57) | 57.36 dB | ff_cold | model | met, stretch met |
+| Transistor SNDR, two pooled records | >= 54 dB | 55.4 dB (model 58.38 dB and ideal loop 58.57 dB on the same records) | tt | whole modulator with the logic, RC code 3 from the tune | met |
+| Start-up after a 1 us ramp | <= 2 us | 0.547 us | tt | whole modulator with the logic | met |
 | DC error across full scale (-0.75, 0, +0.75 FS) | <= 10 mV | 7.32 mV | ff_cold | whole modulator with the logic | met |
-| DC error at trim codes -32, 0, 31 | <= 10 mV | 0.48 mV | tt | whole modulator against T(c) of integ1 | met |
+| Agreement at +0.25 FS, transistors against the model | <= 10 mV | 1.78 mV | ss_hot | 400-cycle count against a 65,536-cycle model record | met |
+| DC error at trim codes -32, 0, 31 | <= 10 mV | 0.72 mV | tt | whole modulator against T(c) of integ1 | met |
 | Power at 1.2 V, 27 C | <= 6 mW | 3.73 mW | tt | whole modulator with the logic | met |
-| Logic bench failures | 0 | 0 | | Icarus, around a behavioral stand-in of the modulator | met |
+| Logic bench failures | 0 | 0 | | Icarus, around the model with the nominal parameters | met |
 | Unknown outputs after reset | 0 | 0 | | Icarus | met |
-| Offset after trim | <= 0.8 mV | | | model | not built yet |
-| Calibration time | <= 450 us | 392.8 us in the logic bench | | Icarus; the row needs the model | not built yet |
-| Model SNDR | >= 54 dB | | | model | not built yet |
-| Model agreement | <= 10 mV | +0.25 FS density 0.625 on transistors at every corner | | model | not built yet |
-| Flow routing violations, setup and hold slack | 0, >= 0 ns | | | stock flow | not built yet |
+| Flow routing violations | 0 | 0 | | stock flow | met |
+| Flow setup and hold slack, slow and fast, 5% derate | >= 0 ns | 0.510 and 0.131 ns | | stock flow, extracted routed block | met |
 
 signoff/integ1.toml ends SIGNOFF PASS: DRC clean with the kit's deck, LVS
-matched, the extraction accepted and the unity-gain frequency met on the
-extracted netlist (532.3 MHz at ss_hot), and the planted layout fault caught
-by LVS.
+matched, the extraction accepted, the unity-gain frequency met on the
+extracted netlist, and the planted layout fault caught by LVS. In
+signoff/taufbsd.toml all 23 rows passed in that run. Its planted logic fault
+was not caught there, because the logic bench stopped with an error on a
+failed check instead of printing the failure as its figure. The bench was
+mended (commit c2cf36c) and CI was run again (see below).
 
-The modulator run at each corner tunes the RC on the transistor rcmeter while
-it starts up. The tune picked code 3 at tt (counts 64, 63, 64, 63), 1 at
-ss_cold, 0 at ss_hot and 7 at ff_cold, which leaves an RC error of 0.0, +3.6,
--2.5 and +1.0%. The dc error is a gain error at +/-0.75 of full scale, 3.4 to
-7.3 mV over the corners (9.5 mV in the previous round), of which about 1% of
-the input is the resonator's own DC gain error (above). The start-up row
-misses at every corner (3.62 us at tt, 3.66 at ss_cold, 3.67 at ss_hot, 2.20
-at ff_cold). The calibration short no longer moves vcm while it is on, but the
-gate that holds the replicas' midpoint at vcm between calibrations passes the
-switches' charge to vcm at the abort (doc/failures.md). The transistor SNDR
-reads 59.0 dB against 55.24 dB in the previous round. Most of that round's
-loss was the simulator's tolerance (doc/failures.md), and this round's
-circuit reads close to the ideal loop at CI's tolerance.
-Every unmet or not yet built row, and every block budget that is missed,
-stands in `signoff/pending` with its reason.
+The model's SNDR reads 57.36 to 57.83 dB over the corners (worst of eight
+records; medians about 58 dB), and the calibration leaves at most 0.403 mV
+over 40 samples, inside the 0.5 mV stretch. The modulator run at each corner
+tunes the RC on the transistor rcmeter while it starts up, and starts up in
+0.34 to 0.55 us now that csh floats and the release edge of the short is
+driven hard. The transistor SNDR reads 55.4 dB against 58.38 dB for the model
+and 58.57 dB for the ideal loop on the same two records, where the previous
+circuit read 59.0 dB beside 58.65 dB. Between the two runs the pin switch
+was widened, Rg gained its switches to csh, the short's drivers changed and
+the records start 60 cycles earlier. The loss has not been traced yet, and the
+row holds with 1.4 dB to spare.
+Every unmet row stands in `signoff/pending` with its reason.
 
 ## Crossed corners
 
@@ -146,10 +150,18 @@ input noise, behavioral), so none of them costs a measurable share of SNDR.
 The same run with the figures before this round's mends (42.6 dB, 168 ps, 153
 ps) read 57.94 dB with all three.
 
+The model settles the ota1 gain on the circuit's own parameters. On the block
+parameters of ss_hot, where the block benches measure the lowest gain (355,
+51 dB), eight 65,536-cycle records read 57.28 dB worst and 57.80 dB median,
+and 57.30 and 57.84 dB with the gain set to 100,000. A 131,072-cycle DC read at
++2 mV moved by 0.008 mV between the two (scratch runs of the model on the
+parameter files of a signoff sim of the sndr and cal benches). Both are under
+the 0.2 dB and 0.05 mV that the gain may cost.
+
 | Budget | Limit | Worst measured | Run | Status |
 |---|---|---|---|---|
 | Register delay after the falling clock edge | 150 ps | 106.3 ps at ss_cold | make quant, schematic | met |
-| ota1 DC gain | 60 dB | 50.9 dB at ss_hot (60.6 dB at ff_cold) | scratch bench with the R21 and C1 loads, schematic | missed, shown harmless by design/budgets.py and the dc_transfer row |
+| ota1 DC gain | 60 dB | 50.9 dB at ss_hot (60.6 dB at ff_cold) | scratch bench with the R21 and C1 loads, schematic | missed, costs 0.02 dB of SNDR and 0.008 mV of offset in the model |
 | Bank switch Ron x bank C | 30 ps | 175 ps at ss_cold (40 ps at tt) | make switch-ron, extracted integ1 | missed, shown harmless by design/budgets.py |
 | Pin switch Ron | 30 ohm | 28.3 ohm at ss_cold and at the slow, cold, bcs crossing | make switch-ron, extracted integ1 | met |
 | Input network HD3 at -6 dBFS | -70 dBc | -75.9 dBc at ss_cold | make input-hd3, extracted integ1 | met |
@@ -348,33 +360,32 @@ over both corners.
 ## Benches and CPU time
 
 CI prints the CPU minutes of every bench from the logs of signoff's runs (the
-`cpu_s` that each command bench prints for its own ngspice runs, and the
+`cpu_s` that each command bench prints for its own simulations, and the
 analysis time that each plain deck prints at its end), and the budget's count,
 in which every transistor modulator cycle counts 0.7 s whatever the machine's
-speed. The table gives the CI run of ad073e8 on 8 cores (3,187 s of wall
-time).
+speed and every other bench its measured CPU. The table gives the CI run of
+8447317 on 8 cores (3,709 s of wall time).
 
 | Configuration | Bench | Rows | Runs | Modulator cycles | CPU minutes, measured | CPU minutes, counted |
 |---|---|---|---|---|---|---|
-| integ1 | loop1 | ota1_ugf, extracted layout | 4 | | 0.3 | 0.3 |
+| integ1 | loop1 | ota1_ugf, extracted layout | 4 | | 0.5 | 0.5 |
 | taufbsd | offset | offset_untrimmed | 40 | | 0.8 | 0.8 |
-| taufbsd | trim | trim_step_min, trim_step_max, trim_monotonic | 44 | | 5.3 | 5.3 |
-| taufbsd | loop1, loop2 | ota1_*, ota2_* | 8 | | 1.1 | 1.1 |
-| taufbsd | modulator | startup, dc_transfer, power, dc_trim_codes | 4 | 7,379 | 143.2 | 86.1 |
-| taufbsd | sndr_tr | sndr_transistor (two records in parallel) | 1 | 5,176 | 100.4 | 60.4 |
-| taufbsd | logic, reset | logic_bench, logic_reset | 2 | | Icarus, not counted | |
-| | | | | 12,555 | 251.1 | 154.0 |
+| taufbsd | trim | trim_step_min, trim_step_max, trim_monotonic | 44 | | 4.6 | 4.6 |
+| taufbsd | loop1, loop2 | ota1_*, ota2_* | 8 | | 0.9 | 0.9 |
+| taufbsd | modulator | startup, dc_transfer, model_agreement, power, dc_trim_codes | 4 | 7,179 | 143.3 | 83.8 |
+| taufbsd | sndr_tr | sndr_transistor (two records in parallel) | 1 | 5,056 | 99.8 | 59.0 |
+| taufbsd | sndr | sndr, sndr_stretch (block benches, then the model) | 4 | | 5.9 | 5.9 |
+| taufbsd | cal | offset_trimmed, cal_time (block benches, then the model with the logic) | 40 | | 15.9 | 15.9 |
+| taufbsd | flow | flow_drc, flow_setup, flow_hold | 1 | | 3.4 | 3.4 |
+| taufbsd | logic, reset | logic_bench, logic_reset | 2 | | 2.1 (the reset test prints none) | 2.1 |
+| | | | | 12,235 | 277.2 | 176.8 |
 
-The trim bench now takes every code from seven operating points by
-superposition, with three codes run directly as a check in every run
-(superposition error at most 0.0004 mV), which cut it from 17 to 26 CPU minutes to
-5. Counted in cycles the check is 154 CPU minutes, inside the 180-minute
-budget. Measured, it took 251 minutes, because a modulator cycle cost 1.16 to
-1.20 s on this machine in this run (0.59 to 0.75 s in earlier runs of a
-smaller netlist, and about 15% more with this round's unit-strip input
-network, scratch runs of 300 cycles). On a 2-core machine that would be about
-126 minutes of wall time, over the 120 minutes that CI may take, so the row
-ci_time stays on the pending list. The planted faults rerun their rows in
-signoff's own copies of the project, which the sum does not reach (the trim
-fault draws and extracts integ1 again and reruns the trim rows at four
-corners, and the layout fault reruns LVS).
+Counted in cycles the check is 176.8 CPU minutes, inside the 180-minute
+budget. Measured, it took 277.2 minutes, because a modulator cycle cost 1.16
+to 1.27 s on this machine in this run (0.97 s in a quieter run the same day).
+On a 2-core machine that would be about 139 minutes of wall time, over the 120
+minutes that CI may take, so the row ci_time stays on the pending list. The
+planted faults rerun their rows in signoff's own copies of the project, which
+the sum does not reach (the trim fault draws and extracts integ1 again and
+reruns the trim rows at four corners, the model fault reruns the sndr bench at
+four corners, the logic fault the logic bench, and the layout fault LVS).
