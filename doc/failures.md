@@ -382,3 +382,14 @@ each (model on block parameters from the extracted integ1, signoff sim of the
 cal bench). The largest is a 0.73 mV step at ss_hot landing at its bottom
 edge with 0.07 mV of comparator offset through Rg, which the search cannot
 see. The drawn integ1 passed DRC, LVS and loop1 again (532.3 MHz at ss_hot).
+
+## Logic bench stopped on a failed check
+
+When the logic bench moved onto the model, its testbench ended with $fatal
+whenever a check failed, so the planted logic fault (a count of exactly the
+limit rejecting the trial bit) made the bench exit with an error and print no
+usable figure, and signoff could not count the fault as caught (CI run of
+8447317, every specification row met). The testbench now stops with an error
+only when a suite ran no check at all, and a failed check is printed as the
+row's figure (failures = 1 on a patched copy of the logic, with the bench's
+own commands).
