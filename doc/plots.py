@@ -111,10 +111,10 @@ def output_spectrum(build, out, commit):
                        NOTE.format(commit=commit, source="transistors with the extracted integ1, and the model"))
     transistor = read_bits(os.path.join(spec_folder(build, "sndr_tr", "tt"), "phase0", "dout.txt"),
                            float(os.environ.get("PLOT_VDD", "1.2")))
-    skip, length = 540, 2048
-    records = {"transistors": transistor[skip:skip + length]}
+    from bench import sndr_model, sndr_tr
+    records = {"transistors": transistor[sndr_tr.SETTLE:sndr_tr.SETTLE + sndr_tr.RECORD]}
     modelled = read_bits_model(os.path.join(spec_folder(build, "sndr", "tt"), "tone0.bits"))
-    records["model, 65,536 cycles"] = modelled[skip:skip + 65536]
+    records["model, 65,536 cycles"] = modelled[sndr_model.SKIP:sndr_model.SKIP + sndr_model.RECORD]
     for (label, bits), color in zip(records.items(), ("tab:red", "black")):
         levels = 2.0 * np.asarray(bits, float) - 1.0
         power = sndr.spectrum(levels)

@@ -48,9 +48,10 @@ carry it.
 
 ## Results
 
-Figures come from `signoff run` of both configurations in the CI run of
-commit 8447317 in a clean clone, whose circuit the later commits do not
-change. Every transistor bench simulates the extracted integ1, and the blocks
+Figures come from `signoff run` of both configurations in the CI runs of
+commits 8447317 and c2cf36c in clean clones. Their circuits are the same (the
+second mended only the logic testbench), and the figures that both runs print
+agree. Every transistor bench simulates the extracted integ1, and the blocks
 that are not drawn (integ2, quant, dac, bias, rcmeter) from their schematics,
 so signoff marks these rows "met on the schematic". The model rows run the
 real-number model on parameters that the block benches measure on those same
@@ -61,16 +62,16 @@ samples.
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Offset after trim | <= 0.8 mV (stretch 0.5) | 0.403 mV | ss_cold, sample 9 | model with the logic, extracted integ1 | met, stretch met |
-| Calibration time | <= 450 us | CAL_TIME us | | model with the logic | met |
-| Untrimmed offset | <= 15 mV | UNTRIMMED | | extracted integ1 | met |
-| Trim step, smallest | >= 0.5 mV | STEP_MIN | | extracted integ1 | met |
-| Trim step, largest | <= 0.8 mV | STEP_MAX | | extracted integ1 | met |
-| Trim monotonic (smallest step, samples) | >= 0 mV | MONO | | extracted integ1 | met |
-| First loop unity-gain frequency | >= 500 MHz | UGF | | extracted integ1, both configurations | met |
-| First loop phase margin | >= 55 deg | PM1 | | extracted integ1 | met |
-| First OTA common-mode margin | >= 45 deg | CMPM1 | | extracted integ1 | met |
-| Second loop phase margin | >= 55 deg | PM2 | | schematic integ2 | met |
-| Second OTA common-mode margin | >= 45 deg | CMPM2 | | schematic integ2 | met |
+| Calibration time | <= 450 us | 393.26 us | ss_hot sample 10 | model with the logic | met |
+| Untrimmed offset | <= 15 mV | 3.71 mV | ss_hot sample 6 | extracted integ1 | met |
+| Trim step, smallest | >= 0.5 mV | 0.588 mV | ff_cold | extracted integ1 | met |
+| Trim step, largest | <= 0.8 mV | 0.715 mV | ss_hot | extracted integ1 | met |
+| Trim monotonic (smallest step, samples) | >= 0 mV | 0.534 mV | ff_cold sample 6 | extracted integ1 | met |
+| First loop unity-gain frequency | >= 500 MHz | 532.3 MHz | ss_hot | extracted integ1, both configurations | met |
+| First loop phase margin | >= 55 deg | 56.25 deg | ss_cold | extracted integ1 | met |
+| First OTA common-mode margin | >= 45 deg | 59.18 deg | ff_cold | extracted integ1 | met |
+| Second loop phase margin | >= 55 deg | 74.59 deg | ff_cold | schematic integ2 | met |
+| Second OTA common-mode margin | >= 45 deg | 56.36 deg | ff_cold | schematic integ2 | met |
 | SNDR, worst of eight 65,536-cycle records | >= 54 dB (stretch 57) | 57.36 dB | ff_cold | model | met, stretch met |
 | Transistor SNDR, two pooled records | >= 54 dB | 55.4 dB (model 58.38 dB and ideal loop 58.57 dB on the same records) | tt | whole modulator with the logic, RC code 3 from the tune | met |
 | Start-up after a 1 us ramp | <= 2 us | 0.547 us | tt | whole modulator with the logic | met |
@@ -89,7 +90,8 @@ extracted netlist, and the planted layout fault caught by LVS. In
 signoff/taufbsd.toml all 23 rows passed in that run. Its planted logic fault
 was not caught there, because the logic bench stopped with an error on a
 failed check instead of printing the failure as its figure. The bench was
-mended (commit c2cf36c) and CI was run again (see below).
+mended, and the CI run of c2cf36c ends SIGNOFF PASS on both configurations,
+with all four planted faults caught.
 
 The model's SNDR reads 57.36 to 57.83 dB over the corners (worst of eight
 records; medians about 58 dB), and the calibration leaves at most 0.403 mV
@@ -364,7 +366,9 @@ CI prints the CPU minutes of every bench from the logs of signoff's runs (the
 analysis time that each plain deck prints at its end), and the budget's count,
 in which every transistor modulator cycle counts 0.7 s whatever the machine's
 speed and every other bench its measured CPU. The table gives the CI run of
-8447317 on 8 cores (3,709 s of wall time).
+8447317 on 8 cores (3,709 s of wall time). The CI run of c2cf36c measured
+264.3 minutes and counted 179.8 (3,415 s of wall time), with the cal bench at
+18.3 minutes.
 
 | Configuration | Bench | Rows | Runs | Modulator cycles | CPU minutes, measured | CPU minutes, counted |
 |---|---|---|---|---|---|---|
@@ -380,8 +384,8 @@ speed and every other bench its measured CPU. The table gives the CI run of
 | taufbsd | logic, reset | logic_bench, logic_reset | 2 | | 2.1 (the reset test prints none) | 2.1 |
 | | | | | 12,235 | 277.2 | 176.8 |
 
-Counted in cycles the check is 176.8 CPU minutes, inside the 180-minute
-budget. Measured, it took 277.2 minutes, because a modulator cycle cost 1.16
+Counted in cycles the check is 176.8 and 179.8 CPU minutes in the two runs,
+inside the 180-minute budget with little to spare. Measured, it took 277.2 minutes, because a modulator cycle cost 1.16
 to 1.27 s on this machine in this run (0.97 s in a quieter run the same day).
 On a 2-core machine that would be about 139 minutes of wall time, over the 120
 minutes that CI may take, so the row ci_time stays on the pending list. The

@@ -106,14 +106,29 @@ the extracted first integrator), from the transistor circuit with the
 extracted first integrator and the other blocks as schematics, or from the
 extracted first integrator alone. The table was printed by
 `python3 doc/plots.py --table` from the run folders of the CI run of commit
-CIREF.
+c2cf36c.
 
-TABLE
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Offset after trim, magnitude | 10 samples a corner | 9.948e-06 | 0.1959 | 0.4027 | mV | model |
+| Offset before trim, magnitude | 10 samples a corner | 0.2168 | 1.28 | 3.711 | mV | extracted integ1 |
+| Trim step, smallest of 63 |  | 0.5884 | 0.6482 | 0.7094 | mV | extracted integ1 |
+| Trim step, largest of 63 |  | 0.5904 | 0.6509 | 0.7146 | mV | extracted integ1 |
+| SNDR, -6 dBFS 250 kHz, worst of 8 records | after the RC tune | 57.36 | 57.56 | 57.83 | dB | model |
+| SNDR, -6 dBFS 250 kHz, two 2048-cycle records | after the RC tune | 55.4 | 55.4 | 55.4 | dB | transistors |
+| DC error, worst of -0.75, 0, +0.75 FS | sinc2 reads | 3.174 | 5.371 | 7.324 | mV | transistors |
+| Density at +0.25 FS, transistors against model | input-referred | 0.4272 | 1.236 | 1.783 | mV | transistors and model |
+| Calibration time, cal_en to cal_done |  | 392.4 | 392.8 | 393.3 | us | model with the logic |
+| Start-up after a 1 us supply ramp |  | 0.3359 | 0.5469 | 0.5469 | us | transistors |
+| Power, every pin | 1.2 V, 27 C | 3.726 | 3.726 | 3.726 | mW | transistors |
+| First loop unity-gain frequency | rc codes 0 and 7 | 532.3 | 585.5 | 718.2 | MHz | extracted integ1 |
+| First loop phase margin | rc codes 0 and 7 | 56.25 | 66.02 | 70.06 | deg | extracted integ1 |
+| Second loop phase margin | rc codes 0 and 7 | 74.59 | 75.2 | 76.64 | deg | schematic |
 
 ## Typical performance curves
 
 The curves were drawn by `python3 doc/plots.py` from the run folders of the
-CI run of commit CIREF. The SNDR against input level and the model's DC
+CI run of commit c2cf36c. The SNDR against input level and the model's DC
 transfer are model runs that the script makes itself on the block parameters
 of that run's sndr bench at tt. Each plot names its source.
 
