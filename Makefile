@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 RECORDS := bench/records.toml
 CROSSED := bench/crossed.toml
 
-.PHONY: all rtl test signoff typical blocks rcmeter cal-short trim-sweep trim-modes switch-ron quant cosim-demo crossed bias input-hd3 layout layout-png extract clean
+.PHONY: all rtl test signoff typical blocks rcmeter cal-short loop1-crossings trim-sweep trim-modes switch-ron quant cosim-demo crossed bias input-hd3 layout layout-png extract clean
 
 all: rtl
 
@@ -70,6 +70,11 @@ crossed: rtl extract
 	status=0; for bench in loop1 loop2 offset trim quant rcmeter switch_ron input_hd3; do \
 	  signoff sim $(CROSSED) $$bench --corner ss_cold_bcs,ff_hot_low,ff_cold_wcs || status=1; \
 	done; exit $$status
+
+# first loop at every supply and temperature crossing, locked corners included
+loop1-crossings: extract
+	signoff sim $(SIGNOFF_CONFIG) loop1 --corner tt,ss_cold,ss_hot,ff_cold
+	signoff sim $(CROSSED) loop1 --corner tt_cold_low,tt_hot_low,tt_cold_high,tt_hot_high,ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_low_bcs,ff_hot
 
 quant: extract
 	signoff sim $(RECORDS) quant --corner tt,ss_cold,ss_hot,ff_cold

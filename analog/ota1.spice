@@ -27,23 +27,20 @@ xm4a n1a n1b vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1
 xm4b n1b n1a vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1
 
 * Output stage. The sinks are sized for the second pole, which sets the
-* margin at the cold corners and rc code 0 (crossover near 0.9 GHz).
+* margin at the cold corners, where the crossover reaches 0.8 to 1 GHz.
 xm5a op n1a vdd vdd sg13_lv_pmos w=130u l=0.15u ng=13
 xm5b on n1b vdd vdd sg13_lv_pmos w=130u l=0.15u ng=13
 xm6a op ib vss vss sg13_lv_nmos w=160u l=0.5u ng=40
 xm6b on ib vss vss sg13_lv_nmos w=160u l=0.5u ng=40
 
-* Miller compensation. Cc and Rz trade the ss_hot crossover against the
-* margins at ff_cold and ss_cold. The short NMOS across each Rz is nearly off
-* at 1.08 V and conducts at 1.32 V, so Rz falls at the fast, high-supply
-* corners, where the crossover is highest. No fixed Rz serves both ss_hot and
-* ff_cold with wcs passives.
+* Miller compensation. Rz is silicided poly for its +3100 ppm/K, about 620
+* ohm at 27 C and 43% more at 85 C than at -30 C. The larger Rz lifts the
+* crossover when hot, where the OTA is slowest, and the smaller one keeps the
+* margin when cold, where the crossover is highest.
 xcca n1a za cap_cmim w=17u l=17u
 xccb n1b zb cap_cmim w=17u l=17u
-xrza za op vss rppd w=2u l=4.7u b=0
-xrzb zb on vss rppd w=2u l=4.7u b=0
-xmza za vdd op vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmzb zb vdd on vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrza za op vss rsil w=0.5u l=45u b=0
+xrzb zb on vss rsil w=0.5u l=45u b=0
 
 * common-mode sense
 xrsa op cms vss rppd w=0.5u l=96u b=0

@@ -276,7 +276,7 @@ cases through the changed network on the extracted integ1.
      - minor
      - None in the network. The margin was won back in the layout (one-side
        C1 rows, virtual-ground resistors next to C1) and in ota1's
-       compensation, which gives 532.2 MHz at ss_hot with the common-centroid
+       compensation, which gives 600.2 MHz at ss_hot with the common-centroid
        C1.
      - signoff run of the drawn integ1 (ota1_ugf on the extracted netlist).
    * - PS3
@@ -378,3 +378,19 @@ switch and the calsh edges.
      - minor
      - Goes with RG1.
      - make trim-modes.
+
+.. list-table:: Review of the first loop at the supply crossings
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LG1
+     - ff, 1.32 V, 85 C, rc code 7: the first loop crossed at 491.2 MHz,
+       because the NMOS across Rz conducted.
+     - minor
+     - Rz is rsil (0.5/45 um), without the NMOS.
+     - make loop1-crossings, and ota1_ugf at ff_hot in signoff/integ1.toml.

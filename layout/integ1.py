@@ -256,8 +256,10 @@ class Resistor:
     def __init__(self, canvas, device):
         self.device = device
         params = device["params"]
-        self.cell = canvas.pcell("rppd", {"w": um(params, "w") * 1e-6, "l": um(params, "l") * 1e-6,
-                                          "b": int(params.get("b", "0"))})
+        shape = {"w": um(params, "w") * 1e-6, "l": um(params, "l") * 1e-6}
+        if device["model"] == "rppd":
+            shape["b"] = int(params.get("b", "0"))
+        self.cell = canvas.pcell(device["model"], shape)
         box = self.cell.bbox().transformed(db.Trans(db.Trans.R90, 0, 0))
         self.left = box.left
         self.bottom = box.bottom
@@ -360,7 +362,7 @@ def make_item(canvas, device):
         if device["nets"][3] != BULK[item.kind]:
             raise ValueError(f"{device['name']}: bulk {device['nets'][3]} is not {BULK[item.kind]}")
         return item
-    if model == "rppd":
+    if model in ("rppd", "rsil"):
         if device["nets"][2] != BULK["n"]:
             raise ValueError(f"{device['name']}: resistor bulk {device['nets'][2]}")
         return Resistor(canvas, device)
@@ -610,7 +612,7 @@ def build_rows(canvas, devices):
     """Rows from the bottom: trim units, switches, resistors, C1, the OTA, its passives."""
     units = [d for d in devices if d.get("group")]
     mos = [d for d in devices if d["model"].startswith("sg13_lv") and not d.get("group")]
-    resistors = [d for d in devices if d["model"] == "rppd"]
+    resistors = [d for d in devices if d["model"] in ("rppd", "rsil")]
     caps = [d for d in devices if d["model"] == "cap_cmim"]
     names = {d["name"]: d for d in mos}
 

@@ -116,26 +116,54 @@ input_hd3). The offset row is the nominal circuit without mismatch.
 
 | Bench | ss, -30 C, 1.08 V, bcs passives | ff, 85 C, 1.08 V, wcs passives | ff, -30 C, 1.32 V, wcs passives |
 |---|---|---|---|
-| loop1: UGF, PM, CM PM | 642.2 MHz, 59.9 deg, 58.1 deg | 571.6 MHz, 69.5 deg, 69.2 deg | 690.9 MHz, 61.3 deg, 67.1 deg |
+| loop1: UGF, PM, CM PM | 581.9 MHz, 59.8 deg, 56.7 deg | 669.4 MHz, 60.3 deg, 70.8 deg | 709.2 MHz, 61.5 deg, 67.7 deg |
 | loop2: PM, CM PM | 72.5 deg, 54.3 deg | 76.5 deg, 63.5 deg | 78.6 deg, 61.2 deg |
 | offset, nominal | 0.29 mV | 0.36 mV | 0.35 mV |
-| trim: smallest and largest step | 0.583, 0.589 mV | 0.712, 0.715 mV | 0.706, 0.708 mV |
+| trim: smallest and largest step | 0.583, 0.589 mV | 0.712, 0.714 mV | 0.706, 0.708 mV |
 | quant: decision at 1 mV, register delay | 870 ps, 106 ps | 504 ps, 70 ps | 348 ps, 51 ps |
 | rcmeter: crossing up and down | 51.1, 50.1 cycles | 78.0, 75.0 cycles | 76.0, 76.0 cycles |
-| switch_ron: pin switch, bank Ron x C | 28.3 ohm, 150 ps | 14.5 ohm, 67 ps | 6.1 ohm, 20 ps |
-| input_hd3: HD3 at -6 dBFS, 250 kHz | -77.6 dBc | -90.7 dBc | -87.7 dBc |
+| switch_ron: pin switch, bank Ron x C | no figure (see below) | 12.9 ohm, 67 ps | 5.4 ohm, 20 ps |
+| input_hd3: HD3 at -6 dBFS, 250 kHz | -77.6 dBc | -90.3 dBc | -86.7 dBc |
 
 Every block works at the three crossings, and every row of the specification
 that these benches carry holds there. The rcmeter crossings (50 to 78 cycles)
 lie within a cycle of those at the locked corners, so the tune leaves at most
 half a bank step of RC error. One budget of the plan is missed at the slow and
 cold crossing as at ss_cold, the bank switch Ron x C (30 ps), and it is shown
-harmless in the table of block budgets below. The earlier misses there
-(register delay 168 ps, input HD3 -67.0 dBc, pin switch 31.9 ohm) are mended.
-The pin switch and HD3 figures of the slow and cold column come from a rerun
-of switch_ron and input_hd3 after the pin switch was widened to 450/900 um
-(`signoff sim bench/crossed.toml`, extracted integ1). The other cells are
-from the `make crossed` run before that change, which touched no other block.
+harmless in the table of block budgets below.
+
+switch_ron prints no figure at the slow and cold crossing, so `make crossed`
+ends with an error. Its bank node sits at 0.577 V, 23 mV from vcm, and the
+bench refuses readings more than 20 mV off. The same bench on the circuit
+before the Rz change failed in the same way, so the cause lies in an earlier
+change and is not traced yet. The log still shows the pin switch at 28.3 ohm
+and the largest bank Ron x C at 150 ps, as in the earlier rerun. The miss is
+listed in `signoff/pending`.
+
+### First loop at every supply and temperature crossing
+
+The locked corners meet 85 C only at 1.08 V. `make loop1-crossings` runs
+loop1 at the four locked corners and at the nine crossings of 1.08 and 1.32 V
+with -30 and 85 C that they miss, with each process's own passives (tt
+typical, ss wcs, ff bcs). Each figure is the worse of rc codes 0 and 7, which
+bracket the codes that the tune picks (3 at tt, 0 and 1 at ss, 6 and 7 at
+ff). The run was made on the circuit of this commit, with the extracted
+integ1.
+
+| Process | Supply | -30 C: UGF, PM, CM PM | 85 C: UGF, PM, CM PM |
+|---|---|---|---|
+| tt, typical passives | 1.08 V | 615.9 MHz, 64.5 deg, 63.0 deg | 559.7 MHz, 69.7 deg, 66.0 deg |
+| tt, typical passives | 1.32 V | 616.6 MHz, 63.8 deg, 62.5 deg | 566.1 MHz, 67.4 deg, 66.1 deg |
+| ss, wcs passives | 1.08 V | 635.8 MHz, 64.7 deg, 64.9 deg | 600.2 MHz, 64.5 deg, 66.0 deg |
+| ss, wcs passives | 1.32 V | 620.1 MHz, 63.0 deg, 65.0 deg | 599.2 MHz, 61.9 deg, 67.3 deg |
+| ff, bcs passives | 1.08 V | 617.8 MHz, 63.2 deg, 59.6 deg | 535.6 MHz, 72.4 deg, 63.4 deg |
+| ff, bcs passives | 1.32 V | 626.6 MHz, 62.6 deg, 58.8 deg | 545.2 MHz, 70.8 deg, 63.1 deg |
+
+At tt, 1.2 V and 27 C it reads 589.5 MHz, 67.3 deg and 64.5 deg. The
+crossover is lowest hot, at ff with rc code 7, and the margin is lowest at
+ss, 1.32 V and 85 C with rc code 0. Rz in ota1 is silicided poly, whose
+positive temperature coefficient raises the crossover when hot and keeps the
+margin when cold.
 
 ## Block budgets
 
@@ -263,7 +291,7 @@ from the schematics of integ1, ota1 and trimdac, places it with the kit's
 PCells and wires it on its own Metal3 channels and Metal4 spines, so a change
 of size needs only a rerun. Every port is labelled on Metal4, including the
 two loop breaks (x1p/x1n against x1fp/x1fn, cms1 against cmf1). The cell is
-365,039 um2, most of it the four Rg units of 268.6 um a side laid flat
+363,703 um2, most of it the four Rg units of 268.6 um a side laid flat
 (signoff/integ1.toml, extracted layout).
 
 | Part | How it is matched |
@@ -277,10 +305,10 @@ two loop breaks (x1p/x1n against x1fp/x1fn, cms1 against cmf1). The cell is
 
 signoff/integ1.toml judges DRC with the kit's deck, LVS, the capacitance-only
 extraction and the unity-gain frequency of the first loop on the extracted
-netlist. Magic extracts every finger as its own device (948 PSP transistors,
-7,286 fF of wiring), which would cost several times the CPU of the schematic a
+netlist. Magic extracts every finger as its own device (1,016 PSP transistors,
+7,551 fF of wiring), which would cost several times the CPU of the schematic a
 modulator cycle. `make extract` therefore merges parallel fingers into m
-copies of one finger and drops shorted dummies, which gives 109 transistors,
+copies of one finger and drops shorted dummies, which gives 113 transistors,
 keeps every parasitic capacitor and matches Magic's netlist within about 1e-9
 in current and capacitance. signoff's pex check accepts
 it as the project's own extraction, and every modulator bench simulates it.

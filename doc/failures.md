@@ -285,7 +285,7 @@ ss_hot. Any rppd Rz and Cc that gave 525 MHz left the ff_cold_wcs crossing at
 rc code 0 with 53 to 54 degrees of margin (Rz 4.5 um and Cc 16.3 um gave 524.9
 MHz and 53.1 degrees). We placed a short NMOS (1/0.13 um, gate at vdd) across
 each Rz. It is nearly off at 1.08 V and brings Rz down by about 20% at ff_cold
-and 1.32 V. Rz is now 4.7 um and Cc 17 um square. loop1 reads 532.2 MHz at
+and 1.32 V. Rz became 4.7 um and Cc 17 um square. loop1 then read 532.2 MHz at
 ss_hot, at least 56.3 degrees at every locked corner, at least 59.9 degrees at
 the crossings and at least 58.1 degrees in common mode (extracted). ss_cold at
 rc code 0 now limits the margin.
@@ -393,3 +393,39 @@ usable figure, and signoff could not count the fault as caught (CI run of
 only when a suite ran no check at all, and a failed check is printed as the
 row's figure (failures = 1 on a patched copy of the logic, with the bench's
 own commands).
+
+## First loop at 491 MHz at ff, 1.32 V, 85 C
+
+The NMOS across each Rz (the fix of the note on fixed Rz above) has its gate
+on vdd, so it conducts at 1.32 V whatever the temperature. At ff, 1.32 V and
+85 C with bcs passives and rc code 7, where the OTA's gm is lowest and C1
+largest, the first loop crossed at 491.2 MHz (`signoff sim
+signoff/integ1.toml loop1 --corner ff_hot`, extracted). The locked corners
+meet 85 C only at 1.08 V, and `make crossed` ran ff at 85 C only at 1.08 V,
+so no bench had run that case. A scratch scan of loop1 at every crossing of
+1.08/1.32 V with -30/85 C (tt typical, ss wcs, ff bcs passives) and rc codes
+0, 1, 3, 6 and 7 found 491.2 MHz there and at least 56.3 deg of margin
+(ss_cold, rc code 0) at the codes that the tune picks, extracted.
+
+Attempts, each on the extracted integ1 unless it says otherwise:
+
+1. Removing the NMOS, with the rppd Rz kept, gave 524.0 MHz at that case but
+   52.4 deg at ff, 1.32 V, -30 C with wcs passives and rc code 0 (drawn and
+   extracted again, scratch scan).
+2. A fixed gate voltage on the NMOS, from an ideal source in scratch runs of
+   the old netlist, removed the supply dependence but not the fault. The NMOS
+   lowered the crossover by 8.6% cold and 7.6% hot alike, so 1.0 to 1.08 V
+   cost the cold margin (53.9 deg at ss, 1.32 V, -30 C, rc code 0) and 1.2 V
+   cost the hot crossover (501 MHz at ff, 1.08 V, 85 C, rc code 7).
+3. A fixed rppd Rz of 3.5 um left 455 to 483 MHz hot at rc code 7, and one of
+   6 um left 39.8 to 52.1 deg cold at rc code 0 (scratch runs, NMOS removed).
+
+Rz needs a positive temperature coefficient, not a supply dependence. It is
+now a silicided poly strip (rsil, 0.5/45 um, +3100 ppm/K) with no NMOS. In
+scratch runs on the old netlist, 40 um left 516 MHz at worst and 46.5 um
+left 57.1 deg at ss, 1.32 V, 85 C. Drawn and extracted, 43 um read 524.2 MHz and
+62.2 deg at worst and 45 um read 535.6 MHz and 61.5 deg, over the same scan
+with ff, 1.32 V, -30 C, wcs passives added. `make loop1-crossings` now runs
+loop1 at the four locked corners and the nine crossings that they miss.
+signoff/integ1.toml holds ota1_ugf at ff, 1.32 V and 85 C as well.
+
