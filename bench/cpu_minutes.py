@@ -78,6 +78,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", help="build/signoff/NAME of each configuration")
     parser.add_argument("--budget", type=float, default=180.0, help="CPU minutes for the whole check")
+    parser.add_argument("--pending", help="the pending list, where a ci_time row makes a miss of the budget a listed one")
     args = parser.parse_args(argv)
     measured, counted, failed = 0.0, 0.0, False
     print(f"{'configuration':<14} {'bench':<12} {'runs':>5} {'CPU min':>9} {'cycles':>8} {'counted':>9}")
@@ -102,9 +103,26 @@ def main(argv=None):
     print(f"CPU minutes, whole check: {measured:.1f} measured on this machine")
     print(f"CPU minutes, counted with modulator cycles at {CYCLE_SECONDS} s: {counted:.1f} (budget {args.budget:.0f})")
     if counted > args.budget:
-        print(f"cpu: the counted CPU is over the budget of {args.budget:.0f} minutes", file=sys.stderr)
-        failed = True
+        listed = args.pending is not None and ci_time_listed(args.pending)
+        if listed is None:
+            failed = True
+        elif listed:
+            print(f"cpu: the counted CPU is over the budget of {args.budget:.0f} minutes, "
+                  f"a listed miss (ci_time in {args.pending})")
+        else:
+            print(f"cpu: the counted CPU is over the budget of {args.budget:.0f} minutes", file=sys.stderr)
+            failed = True
     return 1 if failed else 0
+
+
+def ci_time_listed(path):
+    """True when the pending list has a ci_time row, None when the list cannot be read."""
+    try:
+        with open(path) as handle:
+            return any(line.split()[:1] == ["ci_time"] for line in handle)
+    except OSError as err:
+        print(f"cpu: {err}", file=sys.stderr)
+        return None
 
 
 if __name__ == "__main__":

@@ -205,8 +205,9 @@ def cal_trajectory(build, out, commit):
     codes = [(float(time) * 1e-3, int(value)) for _, name, value, time in events if name == "trim_code"]
     start = next(float(time) * 1e-3 for _, name, value, time in events if name == "cal_en" and value == "1")
     done = next(float(time) * 1e-3 for _, name, value, time in events if name == "cal_done" and value == "1")
-    if len(codes) < 7:
-        raise ValueError(f"{folder}: {len(codes)} trim code events, 7 or more expected")
+    # the start code and one change a trial bit, and one more when the last bit is dropped
+    if len(codes) < 6:
+        raise ValueError(f"{folder}: {len(codes)} trim code events, 6 or more expected")
     fig, axis = figure("Calibration trajectory, tt, mismatch sample 1",
                        NOTE.format(commit=commit, source="model with the logic, block parameters of the sample"))
     times = [time - start for time, _ in codes] + [done - start]

@@ -45,6 +45,17 @@ def test_over_budget_fails(tmp_path):
     assert cpu_minutes.main([str(tmp_path), "--budget", "240"]) == 0
 
 
+def test_over_budget_listed_in_pending(tmp_path, capsys):
+    make_run(tmp_path, "modulator", "tt", "cpu_s = 60\ncycles = 20000\n", "python3 bench/modulator.py")
+    pending = tmp_path / "pending"
+    pending.write_text("integ2                 not drawn yet\nci_time                over the budget\n")
+    assert cpu_minutes.main([str(tmp_path), "--pending", str(pending)]) == 0
+    assert "a listed miss (ci_time in" in capsys.readouterr().out
+    pending.write_text("ci_time_other          another row\nintegr ci_time         a reason naming ci_time\n")
+    assert cpu_minutes.main([str(tmp_path), "--pending", str(pending)]) == 1
+    assert cpu_minutes.main([str(tmp_path), "--pending", str(tmp_path / "absent")]) == 1
+
+
 def test_ngspice_run_without_figure_fails(tmp_path):
     make_run(tmp_path, "trim", "tt", "no time here\n")
     assert cpu_minutes.main([str(tmp_path)]) == 1

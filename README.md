@@ -48,62 +48,59 @@ carry it.
 
 ## Results
 
-Figures come from `signoff run` of both configurations in the CI runs of
-commits 8447317 and c2cf36c in clean clones. Their circuits are the same (the
-second mended only the logic testbench), and the figures that both runs print
-agree. Every transistor bench simulates the extracted integ1, and the blocks
-that are not drawn (integ2, quant, dac, bias, rcmeter) from their schematics,
-so signoff marks these rows "met on the schematic". The model rows run the
-real-number model on parameters that the block benches measure on those same
-netlists at each corner and sample. "Worst" is over the four corners (tt,
-ss_cold, ss_hot, ff_cold) and, where the row has them, ten fixed-seed mismatch
-samples.
+Figures come from `signoff run` of both configurations in the CI run of
+commit 0adc0bf in a clean clone. Every transistor bench simulates the
+extracted integ1, and the blocks that are not drawn (integ2, quant, dac, bias,
+rcmeter) from their schematics, so signoff marks these rows "met on the
+schematic". The model rows run the real-number model on parameters that the
+block benches measure on those same netlists at each corner and sample.
+"Worst" is over the four corners (tt, ss_cold, ss_hot, ff_cold) and, where the
+row has them, ten fixed-seed mismatch samples. signoff/integ1.toml adds a
+fifth corner for the first loop, ff_hot (ff, 1.32 V, 85 C, bcs passives).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Offset after trim | <= 0.8 mV (stretch 0.5) | 0.403 mV | ss_cold, sample 9 | model with the logic, extracted integ1 | met, stretch met |
+| Offset after trim | <= 0.8 mV (stretch 0.5) | 0.416 mV | ss_hot, sample 9 | model with the logic, extracted integ1 | met, stretch met |
 | Calibration time | <= 450 us | 393.26 us | ss_hot sample 10 | model with the logic | met |
-| Untrimmed offset | <= 15 mV | 3.71 mV | ss_hot sample 6 | extracted integ1 | met |
+| Untrimmed offset | <= 15 mV | 2.77 mV | ss_cold sample 9 | extracted integ1 | met |
 | Trim step, smallest | >= 0.5 mV | 0.588 mV | ff_cold | extracted integ1 | met |
 | Trim step, largest | <= 0.8 mV | 0.715 mV | ss_hot | extracted integ1 | met |
-| Trim monotonic (smallest step, samples) | >= 0 mV | 0.534 mV | ff_cold sample 6 | extracted integ1 | met |
-| First loop unity-gain frequency | >= 500 MHz | 532.3 MHz | ss_hot | extracted integ1, both configurations | met |
-| First loop phase margin | >= 55 deg | 56.25 deg | ss_cold | extracted integ1 | met |
-| First OTA common-mode margin | >= 45 deg | 59.18 deg | ff_cold | extracted integ1 | met |
+| Trim monotonic (smallest step, samples) | >= 0 mV | 0.530 mV | ff_cold sample 10 | extracted integ1 | met |
+| First loop unity-gain frequency, rc codes 0 and 7 | >= 500 MHz | 545.2 MHz (589.5 MHz over the four corners) | ff_hot (tt) | extracted integ1, both configurations | met |
+| First loop phase margin, rc codes 0 and 7 | >= 55 deg | 62.6 deg | ff_cold | extracted integ1 | met |
+| First OTA common-mode margin | >= 45 deg | 58.84 deg | ff_cold | extracted integ1 | met |
 | Second loop phase margin | >= 55 deg | 74.59 deg | ff_cold | schematic integ2 | met |
 | Second OTA common-mode margin | >= 45 deg | 56.36 deg | ff_cold | schematic integ2 | met |
-| SNDR, worst of eight 65,536-cycle records | >= 54 dB (stretch 57) | 57.36 dB | ff_cold | model | met, stretch met |
-| Transistor SNDR, two pooled records | >= 54 dB | 55.4 dB (model 58.38 dB and ideal loop 58.57 dB on the same records) | tt | whole modulator with the logic, RC code 3 from the tune | met |
-| Start-up after a 1 us ramp | <= 2 us | 0.547 us | tt | whole modulator with the logic | met |
+| SNDR, worst of eight 65,536-cycle records | >= 54 dB (stretch 57) | 57.53 dB | tt | model | met, stretch met |
+| Transistor SNDR, two pooled records | >= 54 dB | 58.1 dB (model 58.38 dB and ideal loop 58.57 dB on the same records) | tt | whole modulator with the logic, RC code 3 from the tune | met |
+| Start-up after a 1 us ramp | <= 2 us | 0.539 us | tt | whole modulator with the logic | met |
 | DC error across full scale (-0.75, 0, +0.75 FS) | <= 10 mV | 7.32 mV | ff_cold | whole modulator with the logic | met |
-| Agreement at +0.25 FS, transistors against the model | <= 10 mV | 1.78 mV | ss_hot | 400-cycle count against a 65,536-cycle model record | met |
-| DC error at trim codes -32, 0, 31 | <= 10 mV | 0.72 mV | tt | whole modulator against T(c) of integ1 | met |
+| Agreement at +0.25 FS, transistors against the model | <= 10 mV | 1.24 mV | tt | 400-cycle count against a 65,536-cycle model record | met |
+| DC error at trim codes -32, 0, 31 | <= 10 mV | 0.48 mV | tt | whole modulator against T(c) of integ1 | met |
 | Power at 1.2 V, 27 C | <= 6 mW | 3.73 mW | tt | whole modulator with the logic | met |
 | Logic bench failures | 0 | 0 | | Icarus, around the model with the nominal parameters | met |
 | Unknown outputs after reset | 0 | 0 | | Icarus | met |
 | Flow routing violations | 0 | 0 | | stock flow | met |
 | Flow setup and hold slack, slow and fast, 5% derate | >= 0 ns | 0.510 and 0.131 ns | | stock flow, extracted routed block | met |
 
-signoff/integ1.toml ends SIGNOFF PASS: DRC clean with the kit's deck, LVS
-matched, the extraction accepted, the unity-gain frequency met on the
-extracted netlist, and the planted layout fault caught by LVS. In
-signoff/taufbsd.toml all 23 rows passed in that run. Its planted logic fault
-was not caught there, because the logic bench stopped with an error on a
-failed check instead of printing the failure as its figure. The bench was
-mended, and the CI run of c2cf36c ends SIGNOFF PASS on both configurations,
-with all four planted faults caught.
+Both configurations end SIGNOFF PASS in that run. signoff/integ1.toml passes
+DRC with the kit's deck, LVS, the extraction and the unity-gain frequency on
+the extracted netlist at its five corners, and LVS catches the planted layout
+fault. In signoff/taufbsd.toml all 23 rows pass and the three planted faults
+are caught. The run's CPU summary then printed a counted CPU of 189.8 minutes
+against the budget of 180, so .ci/run ended with status 1 there. That budget
+is the figure of the row ci_time in `signoff/pending`, and CI now prints its
+miss as a listed one (see Benches and CPU time).
 
-The model's SNDR reads 57.36 to 57.83 dB over the corners (worst of eight
-records; medians about 58 dB), and the calibration leaves at most 0.403 mV
-over 40 samples, inside the 0.5 mV stretch. The modulator run at each corner
-tunes the RC on the transistor rcmeter while it starts up, and starts up in
-0.34 to 0.55 us now that csh floats and the release edge of the short is
-driven hard. The transistor SNDR reads 55.4 dB against 58.38 dB for the model
-and 58.57 dB for the ideal loop on the same two records, where the previous
-circuit read 59.0 dB beside 58.65 dB. Between the two runs the pin switch
-was widened, Rg gained its switches to csh, the short's drivers changed and
-the records start 60 cycles earlier. The loss has not been traced yet, and the
-row holds with 1.4 dB to spare.
+The model's SNDR reads 57.53 to 57.90 dB over the corners (worst of eight
+records), and the calibration leaves at most 0.416 mV over 40 samples, inside
+the 0.5 mV stretch. The modulator run at each corner tunes the RC on the
+transistor rcmeter while it starts up, and starts up in 0.33 to 0.54 us. The
+transistor SNDR reads 58.1 dB against 58.38 dB for the model and 58.57 dB for
+the ideal loop on the same two records. The CI run of c2cf36c, before Rz
+became silicided poly, read 55.4 dB on the same records. The NMOS that was
+across Rz changed its resistance with the output swing, which may explain the
+loss, but no run isolated it.
 Every unmet row stands in `signoff/pending` with its reason.
 
 ## Crossed corners
@@ -393,31 +390,35 @@ CI prints the CPU minutes of every bench from the logs of signoff's runs (the
 `cpu_s` that each command bench prints for its own simulations, and the
 analysis time that each plain deck prints at its end), and the budget's count,
 in which every transistor modulator cycle counts 0.7 s whatever the machine's
-speed and every other bench its measured CPU. The table gives the CI run of
-8447317 on 8 cores (3,709 s of wall time). The CI run of c2cf36c measured
-264.3 minutes and counted 179.8 (3,415 s of wall time), with the cal bench at
-18.3 minutes.
+speed and every other bench its measured CPU. A count over the budget of 180
+minutes fails CI unless `signoff/pending` lists the row ci_time, in which case
+it is printed as a listed miss. The table gives the CI run of 0adc0bf on 8
+cores (5,514 s of wall time).
 
 | Configuration | Bench | Rows | Runs | Modulator cycles | CPU minutes, measured | CPU minutes, counted |
 |---|---|---|---|---|---|---|
-| integ1 | loop1 | ota1_ugf, extracted layout | 4 | | 0.5 | 0.5 |
-| taufbsd | offset | offset_untrimmed | 40 | | 0.8 | 0.8 |
-| taufbsd | trim | trim_step_min, trim_step_max, trim_monotonic | 44 | | 4.6 | 4.6 |
-| taufbsd | loop1, loop2 | ota1_*, ota2_* | 8 | | 0.9 | 0.9 |
-| taufbsd | modulator | startup, dc_transfer, model_agreement, power, dc_trim_codes | 4 | 7,179 | 143.3 | 83.8 |
-| taufbsd | sndr_tr | sndr_transistor (two records in parallel) | 1 | 5,056 | 99.8 | 59.0 |
-| taufbsd | sndr | sndr, sndr_stretch (block benches, then the model) | 4 | | 5.9 | 5.9 |
-| taufbsd | cal | offset_trimmed, cal_time (block benches, then the model with the logic) | 40 | | 15.9 | 15.9 |
-| taufbsd | flow | flow_drc, flow_setup, flow_hold | 1 | | 3.4 | 3.4 |
-| taufbsd | logic, reset | logic_bench, logic_reset | 2 | | 2.1 (the reset test prints none) | 2.1 |
-| | | | | 12,235 | 277.2 | 176.8 |
+| integ1 | loop1 | ota1_ugf, extracted layout | 5 | | 0.8 | 0.8 |
+| taufbsd | offset | offset_untrimmed | 40 | | 1.0 | 1.0 |
+| taufbsd | trim | trim_step_min, trim_step_max, trim_monotonic | 44 | | 6.6 | 6.6 |
+| taufbsd | loop1, loop2 | ota1_*, ota2_* | 8 | | 1.0 | 1.0 |
+| taufbsd | modulator | startup, dc_transfer, model_agreement, power, dc_trim_codes | 4 | 7,179 | 189.5 | 83.8 |
+| taufbsd | sndr_tr | sndr_transistor (two records in parallel) | 1 | 5,056 | 144.0 | 59.0 |
+| taufbsd | sndr | sndr, sndr_stretch (block benches, then the model) | 4 | | 9.0 | 9.0 |
+| taufbsd | cal | offset_trimmed, cal_time (block benches, then the model with the logic) | 40 | | 19.7 | 19.7 |
+| taufbsd | flow | flow_drc, flow_setup, flow_hold | 1 | | 5.4 | 5.4 |
+| taufbsd | logic, reset | logic_bench, logic_reset | 2 | | 3.5 (the reset test prints none) | 3.5 |
+| | | | | 12,235 | 380.5 | 189.8 |
 
-Counted in cycles the check is 176.8 and 179.8 CPU minutes in the two runs,
-inside the 180-minute budget with little to spare. Measured, it took 277.2 minutes, because a modulator cycle cost 1.16
-to 1.27 s on this machine in this run (0.97 s in a quieter run the same day).
-On a 2-core machine that would be about 139 minutes of wall time, over the 120
-minutes that CI may take, so the row ci_time stays on the pending list. The
-planted faults rerun their rows in signoff's own copies of the project, which
-the sum does not reach (the trim fault draws and extracts integ1 again and
-reruns the trim rows at four corners, the model fault reruns the sndr bench at
-four corners, the logic fault the logic bench, and the layout fault LVS).
+A modulator cycle cost 1.56 to 1.60 s in that run, against 1.16 to 1.27 s in
+the CI run of c2cf36c (264.3 minutes measured, 179.8 counted), and the benches
+counted at their measured CPU ran about 40% slower, so the count went over
+180. The circuit did not cause it. 400 modulator cycles at tt on the extracted
+integ1 before and after the Rz change, run side by side, took 899.6 and 912.8
+s of CPU with 33,070 and 33,090 time points (scratch runs of the modulator
+deck). On a 2-core machine the check would take about 190 minutes of wall
+time, over the 120 minutes that CI may take, so the row ci_time stays on the
+pending list. The planted faults rerun their rows in signoff's own copies of
+the project, which the sum does not reach (the trim fault draws and extracts
+integ1 again and reruns the trim rows at four corners, the model fault reruns
+the sndr bench at four corners, the logic fault the logic bench, and the
+layout fault LVS).

@@ -106,29 +106,37 @@ the extracted first integrator), from the transistor circuit with the
 extracted first integrator and the other blocks as schematics, or from the
 extracted first integrator alone. The table was printed by
 `python3 doc/plots.py --table` from the run folders of the CI run of commit
-c2cf36c.
+0adc0bf.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Offset after trim, magnitude | 10 samples a corner | 9.948e-06 | 0.1959 | 0.4027 | mV | model |
-| Offset before trim, magnitude | 10 samples a corner | 0.2168 | 1.28 | 3.711 | mV | extracted integ1 |
+| Offset after trim, magnitude | 10 samples a corner | 0.005511 | 0.1831 | 0.4162 | mV | model |
+| Offset before trim, magnitude | 10 samples a corner | 0.02724 | 1.009 | 2.772 | mV | extracted integ1 |
 | Trim step, smallest of 63 |  | 0.5884 | 0.6482 | 0.7094 | mV | extracted integ1 |
 | Trim step, largest of 63 |  | 0.5904 | 0.6509 | 0.7146 | mV | extracted integ1 |
-| SNDR, -6 dBFS 250 kHz, worst of 8 records | after the RC tune | 57.36 | 57.56 | 57.83 | dB | model |
-| SNDR, -6 dBFS 250 kHz, two 2048-cycle records | after the RC tune | 55.4 | 55.4 | 55.4 | dB | transistors |
-| DC error, worst of -0.75, 0, +0.75 FS | sinc2 reads | 3.174 | 5.371 | 7.324 | mV | transistors |
-| Density at +0.25 FS, transistors against model | input-referred | 0.4272 | 1.236 | 1.783 | mV | transistors and model |
+| SNDR, -6 dBFS 250 kHz, worst of 8 records | after the RC tune | 57.53 | 57.53 | 57.9 | dB | model |
+| SNDR, -6 dBFS 250 kHz, two 2048-cycle records | after the RC tune | 58.1 | 58.1 | 58.1 | dB | transistors |
+| DC error, worst of -0.75, 0, +0.75 FS | sinc2 reads | 3.662 | 5.371 | 7.324 | mV | transistors |
+| Density at +0.25 FS, transistors against model | input-referred | 0.4272 | 1.236 | 1.236 | mV | transistors and model |
 | Calibration time, cal_en to cal_done |  | 392.4 | 392.8 | 393.3 | us | model with the logic |
-| Start-up after a 1 us supply ramp |  | 0.3359 | 0.5469 | 0.5469 | us | transistors |
+| Start-up after a 1 us supply ramp |  | 0.3281 | 0.5391 | 0.5391 | us | transistors |
 | Power, every pin | 1.2 V, 27 C | 3.726 | 3.726 | 3.726 | mW | transistors |
-| First loop unity-gain frequency | rc codes 0 and 7 | 532.3 | 585.5 | 718.2 | MHz | extracted integ1 |
-| First loop phase margin | rc codes 0 and 7 | 56.25 | 66.02 | 70.06 | deg | extracted integ1 |
+| First loop unity-gain frequency | rc codes 0 and 7 | 589.5 | 589.5 | 635.8 | MHz | extracted integ1 |
+| First loop phase margin | rc codes 0 and 7 | 62.6 | 67.33 | 67.33 | deg | extracted integ1 |
 | Second loop phase margin | rc codes 0 and 7 | 74.59 | 75.2 | 76.64 | deg | schematic |
+
+The first-loop rows take the worse of rc codes 0 and 7 at each of the four
+corners. At ff, 1.32 V and 85 C with best-case passives the first loop reads
+545.2 MHz and 70.8 deg (signoff/integ1.toml in the same run). Over the nine
+other crossings of 1.08 and 1.32 V with -30 and 85 C (tt with typical, ss
+with worst-case and ff with best-case passives), `make loop1-crossings` reads
+at least 535.6 MHz (ff, 1.08 V, 85 C) and 61.9 deg (ss, 1.32 V, 85 C) on the
+extracted integ1 at the same rc codes.
 
 ## Typical performance curves
 
 The curves were drawn by `python3 doc/plots.py` from the run folders of the
-CI run of commit c2cf36c. The SNDR against input level and the model's DC
+CI run of commit 0adc0bf. The SNDR against input level and the model's DC
 transfer are model runs that the script makes itself on the block parameters
 of that run's sndr bench at tt. Each plot names its source.
 
@@ -151,7 +159,7 @@ of that run's sndr bench at tt. Each plot names its source.
 The first integrator is drawn by layout/integ1.py with the kit's PCells:
 ota1 with its common-centroid input quad, the trim array of 95 PMOS units,
 the input and DAC resistors from one 825 ohm unit strip, the four Rg units a
-side and the common-centroid C1 bank (367,117 um2). It is clean under the
-kit's DRC deck, matches its schematic in LVS and is extracted with its
-wiring capacitance into every transistor bench (make layout-png draws the
-picture).
+side and the common-centroid C1 bank (363,703 um2, signoff run of integ1 in
+the CI run of 0adc0bf). It is clean under the kit's DRC deck, matches its
+schematic in LVS and is extracted with its wiring capacitance into every
+transistor bench (make layout-png draws the picture).
