@@ -90,7 +90,10 @@ fault. In signoff/taufbsd.toml all 23 rows pass and the three planted faults
 are caught. The run's CPU summary then printed a counted CPU of 189.8 minutes
 against the budget of 180, so .ci/run ended with status 1 there. That budget
 is the figure of the row ci_time in `signoff/pending`, and CI now prints its
-miss as a listed one (see Benches and CPU time).
+miss as a listed one (see Benches and CPU time). The CI run of f928952, on the
+same circuit with that change to the summary, printed the same table of rows,
+ended SIGNOFF PASS on both configurations, counted 192.9 and measured 372.2
+CPU minutes, and exited 0 after 4,754 s.
 
 The model's SNDR reads 57.53 to 57.90 dB over the corners (worst of eight
 records), and the calibration leaves at most 0.416 mV over 40 samples, inside
