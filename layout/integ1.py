@@ -351,6 +351,7 @@ CRITICAL = LoopNets({"vgp", "vgn", "x1p", "x1n", "x1fp", "x1fn", "cms1", "cmf1",
                      "bk0p", "bk0n", "bk1p", "bk1n", "bk2p", "bk2n"})
 
 BULK = {"n": "vss", "p": "vdd"}
+RESISTORS = ("rppd", "rsil")
 
 
 def make_item(canvas, device):
@@ -362,7 +363,7 @@ def make_item(canvas, device):
         if device["nets"][3] != BULK[item.kind]:
             raise ValueError(f"{device['name']}: bulk {device['nets'][3]} is not {BULK[item.kind]}")
         return item
-    if model in ("rppd", "rsil"):
+    if model in RESISTORS:
         if device["nets"][2] != BULK["n"]:
             raise ValueError(f"{device['name']}: resistor bulk {device['nets'][2]}")
         return Resistor(canvas, device)
@@ -612,7 +613,7 @@ def build_rows(canvas, devices):
     """Rows from the bottom: trim units, switches, resistors, C1, the OTA, its passives."""
     units = [d for d in devices if d.get("group")]
     mos = [d for d in devices if d["model"].startswith("sg13_lv") and not d.get("group")]
-    resistors = [d for d in devices if d["model"] in ("rppd", "rsil")]
+    resistors = [d for d in devices if d["model"] in RESISTORS]
     caps = [d for d in devices if d["model"] == "cap_cmim"]
     names = {d["name"]: d for d in mos}
 
