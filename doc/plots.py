@@ -229,7 +229,7 @@ PLOTS = [trim_transfer, loop_gains, output_spectrum, sndr_level, dc_transfer, ca
 # electrical characteristics for the datasheet, printed
 
 ROWS = (
-    ("offset_trimmed", "Offset after trim, magnitude", "10 samples a corner", "mV", "model"),
+    ("offset_trimmed", "Offset after trim, magnitude", "calibrated at that corner, 10 samples a corner", "mV", "model"),
     ("offset_untrimmed", "Offset before trim, magnitude", "10 samples a corner", "mV", "extracted integ1"),
     ("trim_step_min", "Trim step, smallest of 63", "", "mV", "extracted integ1"),
     ("trim_step_max", "Trim step, largest of 63", "", "mV", "extracted integ1"),

@@ -82,7 +82,10 @@ starts exactly one. It runs these steps:
 | Offset search | Successive approximation on the offset-binary code u = c + 32 from 100000. Each bit: set the trial bit, reset the integrators for 16 cycles, settle 112, count the ones over 8192 cycles, keep the bit if the count is at most 4096 + 2 | 6 x 8320 |
 | Release | The short opens, Rg returns to x2, 16 cycles later cal_done rises | 16 |
 
-The whole sequence takes 50,282 cycles, 392.8 us at 128 MHz. A fall of cal_en
+The whole sequence takes 50,282 cycles, 392.8 us at 128 MHz. The code holds
+the offset after trim at the temperature of its calibration. A code kept while
+the die moves across the temperature range can leave more than 0.8 mV, so run
+a calibration again after a large change of temperature. A fall of cal_en
 during the sequence aborts it and restores the trim code and cal_done from
 before the calibration. reset wins over everything and leaves trim code 0 and
 RC code 3. During the short the modulator still clocks, and dout carries the
@@ -110,7 +113,7 @@ extracted first integrator alone. The table was printed by
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Offset after trim, magnitude | 10 samples a corner | 0.005511 | 0.1831 | 0.4162 | mV | model |
+| Offset after trim, magnitude | calibrated at that corner, 10 samples a corner | 0.005511 | 0.1831 | 0.4162 | mV | model |
 | Offset before trim, magnitude | 10 samples a corner | 0.02724 | 1.009 | 2.772 | mV | extracted integ1 |
 | Trim step, smallest of 63 |  | 0.5884 | 0.6482 | 0.7094 | mV | extracted integ1 |
 | Trim step, largest of 63 |  | 0.5904 | 0.6509 | 0.7146 | mV | extracted integ1 |
